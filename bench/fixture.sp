@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------------
+* fixture.sp    cell, supplies, clock and load of the transient benches
+* ------------------------------------------------------------------------------
+* the deck includes ip/si_delay.sp ahead of this file
+
+* supplies
+VDD    vdd   0 {vdd}
+VDDL   vddl  0 {vdd}
+VREF   vref  0 {vdd}
+
+* reference currents, 10 Mohm source impedance
+IREF   vref  iref  10u
+RREF   vref  iref  10meg
+IREFL  vref  irefl 10u
+RREFL  vref  irefl 10meg
+
+* clock, 20 MHz with 1 ns edges through 200 ohm
+VCLK   clks  0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+RCLK   clks  clk 200
+
+* input source, a previous stage seen as 10 Mohm and 50 fF
+BIN    0     src   i = {iscale}*v(level)*v(window)
+RSRC   src   mid   10meg
+CSRC   src   0     50f
+VMID   mid   0     {vdd/2}
+VMIN   src   iin   0
+
+* window returns the input to zero outside p1
+VWIN   window 0 pulse(0 1 {twin_rise} 1n 1n {twin_high} 50n)
+
+* device under test
+XDUT   vdd 0 iref clk iin iout si_delay
+VMOUT  iout  lin   0
+
+* load: a third memory sampling on p1, with its own bias and clocks
+XLBIAS vddl 0 irefl vbpl vcpl si_bias
+XLCLK  vddl 0 clk l1 l1b l1e l1eb l2 l2b l2e l2eb si_clockgen
+XLOAD  vddl 0 lin ld lg lg l1 l1b l1e l1eb vbpl vcpl si_memory
+
+* the next stage holds the load's drain during p2
+SNEXT  ld    next  l2 0 next_switch
+VNEXT  next  0     {vnext}
+.model next_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12

@@ -1,0 +1,47 @@
+* ---------------------------------------------------------------------------
+* si_bias.sp  reference mirrors and cascode bias for si_delay
+* ---------------------------------------------------------------------------
+
+.subckt si_bias vdd vss iref vbp vcp
+
+* ---------------------------------------------------------------------------
+* Reference and sinks
+* ---------------------------------------------------------------------------
+* Each NMOS is a self-cascoded stack with both gates on iref. The lower
+* device sits at 0.15 to 0.23 V, and the upper one keeps the sink current
+* flat for drains from vcp (0.19 V at ss_cold) up to the iref level.
+
+* 3/4 um: long for matching, 10 uA reference
+xref_low      ref_low   iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+* 8/2 um: wide upper device of the stack, lower device stays below 0.25 V
+xref_high     iref      iref     ref_low   vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 3/4 um: 10 uA for the vbp branch, matched to the reference
+xsink_bp_low  sink_bp   iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+* 8/2 um: upper device of the vbp sink
+xsink_bp_high vbp       iref     sink_bp   vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 3/4 um: 10 uA for the vcp branch
+xsink_cp_low  sink_cp   iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+* 8/2 um: upper device of the vcp sink
+xsink_cp_high vcp       iref     sink_cp   vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* ---------------------------------------------------------------------------
+* vbp, J replica at half width
+* ---------------------------------------------------------------------------
+* 8/4 um: two J units at J density, 10 uA
+xjref         jref      vbp      vdd       vdd  sg13_lv_pmos w=8u    l=4u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 8/1 um: J cascode at J density, so that jref sits where J sits
+xjref_cas     vbp       vcp      jref      vdd  sg13_lv_pmos w=8u    l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* ---------------------------------------------------------------------------
+* vcp, cascode gate for 0.3 V across J
+* ---------------------------------------------------------------------------
+* 0.75/1 um: J cascode length, 0.88 V source to gate at 10 uA
+xcp_diode     vcp       vcp      vdd       vdd  sg13_lv_pmos w=0.75u l=1u   as=0.255p ad=0.255p ps=2.18u  pd=2.18u
+
+* ---------------------------------------------------------------------------
+* Decouplers
+* ---------------------------------------------------------------------------
+xdecouple_bp  vbp       vdd      cap_cmim  w=14u l=14u
+xdecouple_cp  vcp       vdd      cap_cmim  w=14u l=14u
+
+.ends si_bias

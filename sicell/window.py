@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------------
+# window.py    memory operating window and gate switch map
+# ------------------------------------------------------------------------------
+import csv
+import os
+import sys
+
+import numpy
+
+from sicell import spice, units
+
+GATE_LEVELS = numpy.round(numpy.arange(0.30, 0.9001, 0.01), 3)
+
+MEMORY = """
+VDD   vdd 0 {vdd}
+IREF  vdd iref 10u
+RREF  vdd iref 10meg
+XBIAS vdd 0 iref vbp vcp si_bias
+VPH   ph  0 {vdd}
+VPE   pe  0 {vdd}
+VPHB  phb 0 0
+VPEB  peb 0 0
+IIN   0 in 0
+XMEM  vdd 0 in d g g ph phb pe peb vbp vcp si_memory
+.dc IIN -10.5u 10.5u 0.5u
+.control
+run
+let gm = 1 / abs(deriv(v(d)))
+wrdata memory.txt v(d) gm
+.endc
+"""
+
+# J and its cascode at 30 uA, against the saturation voltage that the
+# device model reports
+MARGIN = MEMORY.replace("IIN   0 in 0", "IIN   0 in 10u").split(".dc")[0] + """
+.control
+op
+let source_j = v(vdd) - v(xmem.j)
+let source_c = v(xmem.j) - v(d)
+let margin_j = source_j - abs(@n.xmem.xj.nsg13_lv_pmos[vdss])
+let margin_c = source_c - abs(@n.xmem.xjc.nsg13_lv_pmos[vdss])
+echo "margin_j = $&margin_j"
+echo "margin_c = $&margin_c"
+.endc
+"""
+
+# Each switch half alone, its drain 1 mV from its source, with the
+# gate fully on and the bulk at its rail.
+SWITCH = """
+VDD   vdd 0 {vdd}
+VG    g   0 0.5
+VT    t   g 1m
+XSN   t vdd g 0   sg13_lv_nmos w={wn} l=0.13u
+VU    u   g 1m
+XSP   u 0   g vdd sg13_lv_pmos w={wp} l=0.13u
+.dc VG 0.30 0.9001 0.01
+.control
+run
+let conductance_n = abs(i(VT)) / 1m
+let conductance_p = abs(i(VU)) / 1m
+wrdata switch.txt conductance_n conductance_p
+.endc
+"""
+
+
+def load(path, columns):
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2 * columns:
+        raise spice.SimulationError(f"{path}: expected {columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def main():
+    env = spice.environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        parameters = spice.subcircuit_parameters(handle.read(), "si_memory")
+    wn, wp = parameters["wn"], parameters["wp"]
+
+    # memory in its sampling phase
+    spice.run("memory", MEMORY)
+    current, (gate, gm) = load(os.path.join(folder, "memory.txt"), 2)
+    memory_current = 20e-6 + current
+    vg10, vg20, vg30 = (float(numpy.interp(i, memory_current, gate)) for i in (10e-6, 20e-6, 30e-6))
+    gm10 = float(numpy.interp(10e-6, memory_current, gm))
+    headroom30 = vdd - vg30
+    margin = spice.run("margin", MARGIN, expect=("margin_j", "margin_c"))
+
+    # switch halves against gate level
+    spice.run("switch", SWITCH.replace("{wn}", wn).replace("{wp}", wp))
+    level, (gn, gp) = load(os.path.join(folder, "switch.txt"), 2)
+    if len(level) != len(GATE_LEVELS):
+        raise spice.SimulationError("switch sweep has the wrong length")
+    gt = gn + gp
+    with open(os.path.join(folder, "switch_map.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["vg_v", "r_nmos_kohm", "r_pmos_kohm", "r_gate_kohm"])
+        for row in zip(level, gn, gp, gt):
+            writer.writerow([f"{row[0]:.3f}"] + [f"{1e-3 / max(g, 1e-15):.4g}" for g in row[1:]])
+
+    inside = (level >= vg10 - 1e-9) & (level <= vg30 + 1e-9)
+    r_worst = 1e-3 / float(numpy.min(numpy.interp(numpy.linspace(vg10, vg30, 21), level, gt)))
+    print(f"wn_um = {units.parse(wn) * 1e6:.3f}")
+    print(f"wp_um = {units.parse(wp) * 1e6:.3f}")
+    print(f"vg10_v = {vg10:.4f}")
+    print(f"vg20_v = {vg20:.4f}")
+    print(f"vg30_v = {vg30:.4f}")
+    print(f"gm10_us = {gm10 * 1e6:.2f}")
+    print(f"headroom30_v = {headroom30:.4f}")
+    print(f"r_switch_kohm = {r_worst:.3f}")
+    print(f"j_margin_v = {min(margin['margin_j'], margin['margin_c']):.4f}")
+    print(f"map_points = {int(numpy.count_nonzero(inside))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, KeyError, ValueError) as error:
+        print(f"window: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# conftest.py    test paths
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
