@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------
 * the deck includes ip/si_delay.sp ahead of this file
 
-* supplies
-VDD    vdd   0 {vdd}
-VDDL   vddl  0 {vdd}
-VREF   vref  0 {vdd}
+* supplies ramp up in 5 ns and the run starts from zero (uic), because
+* the operating point of the clock generator fails for some mismatch draws
+VDD    vdd   0 pwl(0 0 5n {vdd})
+VDDL   vddl  0 pwl(0 0 5n {vdd})
+VREF   vref  0 pwl(0 0 5n {vdd})
 
 * reference currents, 10 Mohm source impedance
 IREF   vref  iref  10u
@@ -24,6 +25,10 @@ RSRC   src   mid   10meg
 CSRC   src   0     50f
 VMID   mid   0     {vdd/2}
 VMIN   src   iin   0
+
+* the source node starts at its own level, since its 500 ns time constant
+* would outlast the run
+.ic v(src)={vdd/2}
 
 * window returns the input to zero outside p1
 VWIN   window 0 pulse(0 1 {twin_rise} 1n 1n {twin_high} 50n)

@@ -10,13 +10,13 @@ si_delay pattern testbench
 
 * levels in uA, changed in the middle of p2
 VLEVEL level 0 pwl(
-+ 0n 0 137n 0 138n 10 187n 10 188n -10 237n -10 238n 3.3 287n 3.3
-+ 288n -6.7 337n -6.7 338n 7.5 387n 7.5 388n -2.5 437n -2.5 438n 0.8 487n 0.8
-+ 488n -9.1 537n -9.1 538n 5.9 587n 5.9 588n -4.2 637n -4.2 638n 9.4 687n 9.4
-+ 688n -0.6 737n -0.6 738n 1.7 787n 1.7 788n -8.3 837n -8.3 838n 4.6 887n 4.6
-+ 888n 0 )
++ 0n 0 287n 0 288n 10 337n 10 338n -10 387n -10 388n 3.3 437n 3.3
++ 438n -6.7 487n -6.7 488n 7.5 537n 7.5 538n -2.5 587n -2.5 588n 0.8 637n 0.8
++ 638n -9.1 687n -9.1 688n 5.9 737n 5.9 738n -4.2 787n -4.2 788n 9.4 837n 9.4
++ 838n -0.6 887n -0.6 888n 1.7 937n 1.7 938n -8.3 987n -8.3 988n 4.6 1037n 4.6
++ 1038n 0 )
 
-.tran 0.05n 950n 0 0.05n
+.tran 0.05n 1100n 0 0.05n uic
 .save i(VMIN) i(VMOUT) v(xdut.p1e)
 .control
 run

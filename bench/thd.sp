@@ -11,7 +11,7 @@ si_delay distortion testbench
 * one level a period, changed in the middle of p2
 BLEVEL level 0 v = 8 * sin(2 * pi * 7 / 128 * floor((time + 12.5n) / 50n))
 
-.tran 0.05n 6930n 0 0.05n
+.tran 0.05n 6930n 0 0.05n uic
 .save i(VMIN) i(VMOUT) v(xdut.p1e)
 .control
 run

@@ -10,19 +10,19 @@ si_delay zero input testbench
 
 VLEVEL level 0 0
 
-.tran 0.05n 430n 0 0.05n
+.tran 0.05n 580n 0 0.05n uic
 .save i(VMIN) i(VMOUT) v(xdut.p1e) i(VDD) v(vdd) v(xdut.xcore.da) v(xdut.db)
 .control
 run
 wrdata wave.txt i(VMIN) i(VMOUT) v(xdut.p1e)
 
-* power over six whole periods, cell supply only
+* power over six whole periods after start-up, cell supply only
 let supply_uw = -v(vdd) * i(VDD) * 1e6
-meas tran power_uw avg supply_uw from=100n to=400n
+meas tran power_uw avg supply_uw from=250n to=550n
 
-meas tran da_min_v min v(xdut.xcore.da) from=100n to=430n
-meas tran da_max_v max v(xdut.xcore.da) from=100n to=430n
-meas tran db_min_v min v(xdut.db) from=100n to=430n
-meas tran db_max_v max v(xdut.db) from=100n to=430n
+meas tran da_min_v min v(xdut.xcore.da) from=250n to=580n
+meas tran da_max_v max v(xdut.xcore.da) from=250n to=580n
+meas tran db_min_v min v(xdut.db) from=250n to=580n
+meas tran db_max_v max v(xdut.db) from=250n to=580n
 .endc
 .end

@@ -15,22 +15,23 @@
 xref_low      ref_low   iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 * 8/2 um: wide upper device of the stack, lower device stays below 0.25 V
 xref_high     iref      iref     ref_low   vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 3/4 um: 10 uA for the vbp branch, matched to the reference
-xsink_bp_low  sink_bp   iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-* 8/2 um: upper device of the vbp sink
-xsink_bp_high vbp       iref     sink_bp   vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 6/4 um: 20 uA for the vbp branch, twice the reference
+xsink_bp_low  sink_bp   iref     vss       vss  sg13_lv_nmos w=6u    l=4u   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+* 16/2 um: upper device of the vbp sink
+xsink_bp_high vbp       iref     sink_bp   vss  sg13_lv_nmos w=16u   l=2u  ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
 * 3/4 um: 10 uA for the vcp branch
 xsink_cp_low  sink_cp   iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 * 8/2 um: upper device of the vcp sink
 xsink_cp_high vcp       iref     sink_cp   vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
 * ---------------------------------------------------------------------------
-* vbp, J replica at half width
+* vbp, J replica at full width
 * ---------------------------------------------------------------------------
-* 8/4 um: two J units at J density, 10 uA
-xjref         jref      vbp      vdd       vdd  sg13_lv_pmos w=8u    l=4u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 8/1 um: J cascode at J density, so that jref sits where J sits
-xjref_cas     vbp       vcp      jref      vdd  sg13_lv_pmos w=8u    l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 16/4 um: a copy of J at 20 uA. The 2 pF of J gates on vbp need its
+* 1/gm low, or vbp recovers from each clock kick over several periods.
+xjref         jref      vbp      vdd       vdd  sg13_lv_pmos w=16u   l=4u  ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+* 32/1 um: the memory cascode, so that jref sits where J sits
+xjref_cas     vbp       vcp      jref      vdd  sg13_lv_pmos w=32u   l=1u  ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
 
 * ---------------------------------------------------------------------------
 * vcp, cascode gate for 0.3 V across J

@@ -8,7 +8,7 @@ import numpy
 
 from sicell import samples, thd
 
-SETTLE = 2
+SETTLE = 5
 CYCLES = 7
 RECORD = 128
 FULL_SCALE = 10e-6

@@ -26,7 +26,28 @@ XMEM  vdd 0 in d g g ph phb pe peb vbp vcp si_memory
 .control
 run
 let gm = 1 / abs(deriv(v(d)))
-wrdata memory.txt v(d) gm
+let input_drop = v(in) - v(d)
+wrdata memory.txt v(d) gm input_drop
+.endc
+"""
+
+# A holding memory: the gate is held at its 20 uA sampling level with the
+# switch open, and the drain moves by 0.21 V each way.
+HOLDING = """
+VDD   vdd 0 {vdd}
+VREF  vref 0 {vdd}
+IREF  vref iref 10u
+RREF  vref iref 10meg
+XBIAS vdd 0 iref vbp vcp si_bias
+VOFF  off 0 0
+VON   on  0 {vdd}
+VG    g   0 LEVEL
+VD    d   0 LEVEL
+XMEM  vdd 0 d d open g off on off on vbp vcp si_memory
+.dc VD LOW HIGH 0.01
+.control
+run
+wrdata holding.txt i(VD)
 .endc
 """
 
@@ -80,12 +101,20 @@ def main():
 
     # memory in its sampling phase
     spice.run("memory", MEMORY)
-    current, (gate, gm) = load(os.path.join(folder, "memory.txt"), 2)
+    current, (gate, gm, drop) = load(os.path.join(folder, "memory.txt"), 3)
     memory_current = 20e-6 + current
     vg10, vg20, vg30 = (float(numpy.interp(i, memory_current, gate)) for i in (10e-6, 20e-6, 30e-6))
     gm10 = float(numpy.interp(10e-6, memory_current, gm))
     headroom30 = vdd - vg30
     margin = spice.run("margin", MARGIN, expect=("margin_j", "margin_c"))
+    input_drop = float(max(abs(numpy.interp(-10e-6, current, drop)), abs(numpy.interp(10e-6, current, drop))))
+
+    # output conductance of a holding memory over the 2i/gm swing
+    body = HOLDING.replace("LEVEL", f"{vg20:.5f}").replace("LOW", f"{vg20 - 0.21:.5f}").replace("HIGH", f"{vg20 + 0.21:.5f}")
+    spice.run("holding", body)
+    drain, (held,) = load(os.path.join(folder, "holding.txt"), 1)
+    gm20 = float(numpy.interp(20e-6, memory_current, gm))
+    conductance = abs(float(held[-1] - held[0])) / (drain[-1] - drain[0])
 
     # switch halves against gate level
     spice.run("switch", SWITCH.replace("{wn}", wn).replace("{wp}", wp))
@@ -110,6 +139,8 @@ def main():
     print(f"headroom30_v = {headroom30:.4f}")
     print(f"r_switch_kohm = {r_worst:.3f}")
     print(f"j_margin_v = {min(margin['margin_j'], margin['margin_c']):.4f}")
+    print(f"go_ratio_pct = {100 * conductance / gm20:.4f}")
+    print(f"input_drop_mv = {1e3 * input_drop:.2f}")
     print(f"map_points = {int(numpy.count_nonzero(inside))}")
 
 

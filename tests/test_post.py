@@ -18,13 +18,13 @@ def delayed(inputs, gain=1.0, pedestal=0.0):
 
 def test_pattern_exact_cell_has_no_error():
     inputs = numpy.array([0, 0, 10, -10, 3, -7, 10, -10, 0]) * U
-    figures = post.pattern_figures(inputs, delayed(inputs))
+    figures = post.pattern_figures(inputs, delayed(inputs), settle=2)
     assert figures["worst_error_na"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_pattern_gain_error_shows_at_full_scale():
     inputs = numpy.array([0, 0, 10, -10, 3, -7, 0]) * U
-    figures = post.pattern_figures(inputs, delayed(inputs, gain=0.98))
+    figures = post.pattern_figures(inputs, delayed(inputs, gain=0.98), settle=2)
     assert figures["worst_error_na"] == pytest.approx(200.0, rel=1e-6)
     assert figures["error_pos10_na"] == pytest.approx(200.0, rel=1e-6)
 
@@ -37,8 +37,8 @@ def test_pattern_worst_found_in_either_order():
     second = delayed(inputs)
     second[3] += 100e-9
     second[4] += 300e-9
-    a = post.pattern_figures(inputs, first)
-    b = post.pattern_figures(inputs, second)
+    a = post.pattern_figures(inputs, first, settle=2)
+    b = post.pattern_figures(inputs, second, settle=2)
     assert a["worst_error_na"] == pytest.approx(300.0) == b["worst_error_na"]
     assert a["error_pos10_na"] == pytest.approx(300.0)
     assert a["error_neg10_na"] == pytest.approx(100.0)
@@ -49,7 +49,7 @@ def test_pattern_worst_found_in_either_order():
 def test_pattern_wrong_delay_is_caught():
     inputs = numpy.array([0, 0, 10, -10, 5, 0]) * U
     same_period = -inputs
-    assert post.pattern_figures(inputs, same_period)["worst_error_na"] > 10000
+    assert post.pattern_figures(inputs, same_period, settle=2)["worst_error_na"] > 10000
 
 
 def test_pattern_uneven_records_fail():
@@ -84,7 +84,7 @@ def test_step_missing_fails():
 def test_zero_figures():
     inputs = numpy.array([0, 0, 20e-9, 20e-9, 20e-9, 20e-9])
     outputs = numpy.array([0, 0, -120e-9, -120e-9, -120e-9, -120e-9])
-    figures = post.zero_figures(inputs, outputs)
+    figures = post.zero_figures(inputs, outputs, settle=2)
     assert figures["pedestal_na"] == pytest.approx(120.0)
     assert figures["offset_na"] == pytest.approx(-100.0)
 
