@@ -6,7 +6,7 @@
 .subckt si_memory vdd vss in d s g ph phb phe pheb vbp vcp wn=0.6u wp=0.77u
 
 * memory device and regulated cascode
-XM    x  g  vss vss sg13_lv_nmos w=1u   l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gm 190 uS at 20 uA: settles in 6 tau, sampled noise under 33 nA
+XM    x  g  vss vss sg13_lv_nmos w=1u   l=0.2u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 190 uS at 20 uA: settles in 6 tau, sampled noise 33 nA
 XC    d  r  x   vss sg13_lv_nmos w=8u   l=0.5u  as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ wide: stays saturated with d down to 0.4 V at 30 uA
 XA    r  x  vss vss sg13_lv_nmos w=6u   l=1u    as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ booster, holds x at 0.27 V with 5 uA
 XL    r  vbp vdd vdd sg13_lv_pmos w=4u  l=4u    as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ booster load, one 5 uA unit
