@@ -11,6 +11,7 @@ export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+JOBS    ?= $(shell nproc)
 RECORD  := doc/runs
 
 .PHONY: setup run check test signoff window relation relation-corners plots clean
@@ -45,7 +46,7 @@ signoff: setup
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
+	    signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
@@ -56,14 +57,15 @@ signoff: setup
 window: setup
 	mkdir -p $(RECORD)
 	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) window --corner $$corner | tee $(RECORD)/window_$$corner.txt || exit 1; \
-	    cp build/signoff/si_delay.sim.window/spec/window/$$corner/switch_map.csv $(RECORD)/switch_map_$$corner.csv; \
+	    signoff sim $(CONFIG) window --corner $$corner | tee $(RECORD)/window_$$corner.txt; \
+	    cp build/signoff/si_delay.sim.window/spec/window/$$corner/switch_map.csv $(RECORD)/switch_map_$$corner.csv || exit 1; \
 	done
-	signoff sim $(CONFIG) window --corner fs_hot --at temp=-40 --at vdd=1.08 | tee $(RECORD)/window_fs_cold.txt
+	signoff sim $(CONFIG) window --corner fs_hot --at temp=-40 --at vdd=1.08 | tee $(RECORD)/window_fs_cold.txt; \
+	cp build/signoff/si_delay.sim.window/spec/window/fs_hot_temp_-40.0_vdd_1.08/switch_map.csv $(RECORD)/switch_map_fs_cold.csv
 
 relation: setup
 	mkdir -p $(RECORD)
-	signoff sim $(CONFIG) relation --corner tt | tee $(RECORD)/relation_tt.txt
+	signoff sim $(CONFIG) relation --corner tt | tee $(RECORD)/relation_tt.txt; \
 	cp build/signoff/si_delay.sim.relation/spec/relation/tt/relation.csv $(RECORD)/relation_tt.csv
 
 relation-corners: setup

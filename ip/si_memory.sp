@@ -17,7 +17,7 @@ XJC   d  vcp j   vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd
 
 * gate switch on the early phase
 XSN   d  phe  s  vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}  $ 12 kohm at tt, under the 15 kohm window
-XSP   d  pheb s  vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}  $ 1.2705 wn + 0.007 um cancels the NMOS charge at tt
+XSP   d  pheb s  vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}  $ 1.266 wn + 0.005 um at tt cancels the NMOS charge
 
 * input gate on the main phase
 XIN   in ph   d  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: 40 mV drop at 10 uA, tt

@@ -39,8 +39,8 @@ echo "level = $&level"
 # against a source at its own sampling level, which stands for the next
 # stage's input.
 PEDESTAL = """
-VDD   vdd 0 pwl(0 0 5n {vdd})
-VREF  vref 0 pwl(0 0 5n {vdd})
+VDD   vdd 0 {vdd}
+VREF  vref 0 {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
 XBIAS vdd 0 iref vbp vcp si_bias
@@ -55,7 +55,7 @@ SHOLD d   h   p2 0 hold_switch
 VHOLD h   0   LEVEL
 .model hold_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12
 .option method=gear reltol=1e-4
-.tran 0.05n 150n 0 0.05n uic
+.tran 0.05n 150n 0 0.05n
 .save i(VHOLD) v(p2e)
 .control
 run
