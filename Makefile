@@ -30,9 +30,11 @@ $(VENV)/.done: requirements.txt
 # Main job: the whole cell at tt
 # ------------------------------------------------------------------------------
 run: setup
+	@status=0; \
 	for bench in pattern step zero thd noise loop; do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests, as run by CI

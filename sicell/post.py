@@ -11,6 +11,7 @@ from sicell import samples, thd
 SETTLE = 5
 CYCLES = 7
 RECORD = 128
+SINE_SETTLE = 8
 FULL_SCALE = 10e-6
 
 
@@ -50,6 +51,8 @@ def zero_figures(inputs, outputs, settle=SETTLE):
 
 
 def sine_figures(outputs, settle, record=RECORD, cycles=CYCLES):
+    if settle < SINE_SETTLE:
+        raise ValueError(f"{settle} settling periods, need {SINE_SETTLE}")
     if len(outputs) < settle + record:
         raise ValueError(f"{len(outputs)} samples, need {settle + record}")
     return {"thd_dbc": float(thd.thd_dbc(outputs[settle:settle + record], cycles))}

@@ -100,3 +100,8 @@ def test_sine_figures_use_the_last_record():
 def test_sine_short_record_fails():
     with pytest.raises(ValueError):
         post.sine_figures(numpy.zeros(100), 8)
+
+
+def test_sine_without_settling_fails():
+    with pytest.raises(ValueError):
+        post.sine_figures(numpy.zeros(131), 3)
