@@ -42,7 +42,7 @@ xcp_diode     vcp       vcp      vdd       vdd  sg13_lv_pmos w=0.75u l=1u   as=0
 * ---------------------------------------------------------------------------
 * Decouplers
 * ---------------------------------------------------------------------------
-xdecouple_bp  vbp       vdd      cap_cmim  w=14u l=14u
-xdecouple_cp  vcp       vdd      cap_cmim  w=14u l=14u
+xdecouple_bp  vbp       vdd      cap_cmim  w=14u l=14u  $ 0.3 pF against clock kicks
+xdecouple_cp  vcp       vdd      cap_cmim  w=14u l=14u  $ 0.3 pF against clock kicks
 
 .ends si_bias

@@ -71,8 +71,8 @@ xload_out     reg_out   vbp      vdd       vdd  sg13_lv_pmos w=1u   l=4u   as=0.
 
 * Each amplifier output carries about 20 fF so that its loop crosses over
 * near 70 MHz with at least 70 degrees of margin at every corner.
-xcomp_in      reg_in    vss      cap_cmim  w=3.6u l=3.6u
-xcomp_out     reg_out   vss      cap_cmim  w=3.6u l=3.6u
+xcomp_in      reg_in    vss      cap_cmim  w=3.6u l=3.6u  $ 20 fF
+xcomp_out     reg_out   vss      cap_cmim  w=3.6u l=3.6u  $ as xcomp_in
 
 * wire load estimate
 cwire_diode   diode     vss      3f
