@@ -11,11 +11,15 @@ from sicell import spice, units
 
 GATE_LEVELS = numpy.round(numpy.arange(0.30, 0.9001, 0.01), 3)
 
-MEMORY = """
+BIAS = """
 VDD   vdd 0 {vdd}
-IREF  vdd iref 10u
-RREF  vdd iref 10meg
+VREF  vref 0 {vdd}
+IREF  vref iref 10u
+RREF  vref iref 10meg
 XBIAS vdd 0 iref vbp vcp si_bias
+"""
+
+MEMORY = BIAS + """
 VPH   ph  0 {vdd}
 VPE   pe  0 {vdd}
 VPHB  phb 0 0
@@ -33,12 +37,7 @@ wrdata memory.txt v(d) gm input_drop
 
 # A holding memory: the gate is held at its 20 uA sampling level with the
 # switch open, and the drain moves by 0.21 V each way.
-HOLDING = """
-VDD   vdd 0 {vdd}
-VREF  vref 0 {vdd}
-IREF  vref iref 10u
-RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp si_bias
+HOLDING = BIAS + """
 VOFF  off 0 0
 VON   on  0 {vdd}
 VG    g   0 LEVEL

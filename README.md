@@ -19,9 +19,10 @@ cancel on the 0.39 pF hold capacitor.
 ```
 
 The cell is hand-written SPICE in `ip/`, one block a file. The blocks are
-listed in the following table.
+listed in the following table, with the supply current each is sized for.
+The measured total is the power row of section 1.
 
-| Cell        | Contents                                                                | Supply at tt |
+| Cell        | Contents                                                                | Sized supply |
 |-------------|-------------------------------------------------------------------------|--------------|
 | si_bias     | 10 uA reference, vbp replica of J at 20 uA, vcp for 0.3 V across J      | 30 uA and iref |
 | si_memory   | NMOS memory with regulated cascode, cascoded PMOS J of 20 uA, gate and input transmission gates, 16x16 um cap_cmim | 25 uA |
