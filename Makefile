@@ -13,8 +13,9 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 JOBS    ?= $(shell nproc)
 RECORD  := doc/runs
+LAYOUT  := build/gds/si_core.gds
 
-.PHONY: setup run check test signoff window relation relation-corners plots clean
+.PHONY: setup run check test signoff layout layout-png rules window relation relation-corners noise-record crossings plots clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -39,12 +40,12 @@ run: setup
 # ------------------------------------------------------------------------------
 # Tests, as run by CI
 # ------------------------------------------------------------------------------
-check: test signoff
+check: test rules signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -54,16 +55,40 @@ signoff: setup
 	exit $$status
 
 # ------------------------------------------------------------------------------
+# Layout of si_core, and its picture in doc
+# ------------------------------------------------------------------------------
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names, so each tree gets a folder of its own, or
+# layouts built side by side (as the faults check does) trip over each other.
+# The LVS netlists are the schematics less their estimated wire loads, which
+# are ideal capacitors and have no device in the layout.
+layout: setup
+	mkdir -p build/tmp build/lvs
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/si_core.py $(LAYOUT)
+	for cell in si_core si_memory; do grep -v '^C' ip/$$cell.sp > build/lvs/$$cell.sp; done
+
+layout-png: layout
+	$(PYTHON) layout/snapshot.py $(LAYOUT) doc/si_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Layout rules measured beside the PDK deck (LU.b, wide-metal spacing)
+# ------------------------------------------------------------------------------
+rules: setup layout
+	$(PYTHON) -m sicell.rules $(LAYOUT)
+
+# ------------------------------------------------------------------------------
 # Operating window and width relation, recorded in doc/runs
 # ------------------------------------------------------------------------------
 window: setup
 	mkdir -p $(RECORD)
 	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) window --corner $$corner | tee $(RECORD)/window_$$corner.txt; \
+	    signoff sim $(CONFIG) window --corner $$corner > $(RECORD)/window_$$corner.txt; \
 	    cp build/signoff/si_delay.sim.window/spec/window/$$corner/switch_map.csv $(RECORD)/switch_map_$$corner.csv || exit 1; \
 	done
-	signoff sim $(CONFIG) window --corner fs_hot --at temp=-40 --at vdd=1.08 | tee $(RECORD)/window_fs_cold.txt; \
+	-signoff sim $(CONFIG) window --corner fs_hot --at temp=-40 --at vdd=1.08 > $(RECORD)/window_fs_cold.txt
 	cp build/signoff/si_delay.sim.window/spec/window/fs_hot_temp_-40.0_vdd_1.08/switch_map.csv $(RECORD)/switch_map_fs_cold.csv
+	-signoff sim $(CONFIG) window --corner ff_hot --at temp=-40 --at vdd=1.32 > $(RECORD)/window_ff_cold.txt
+	cp build/signoff/si_delay.sim.window/spec/window/ff_hot_temp_-40.0_vdd_1.32/switch_map.csv $(RECORD)/switch_map_ff_cold.csv
 
 relation: setup
 	mkdir -p $(RECORD)
@@ -73,9 +98,35 @@ relation: setup
 relation-corners: setup
 	mkdir -p $(RECORD)
 	for corner in $(CORNERS); do \
+	    rm -f $(RECORD)/relation_$$corner.csv; \
 	    signoff sim $(CONFIG) relation --corner $$corner | tee $(RECORD)/relation_$$corner.txt \
 	        && cp build/signoff/si_delay.sim.relation/spec/relation/$$corner/relation.csv $(RECORD)/relation_$$corner.csv \
 	        || echo "relation at $$corner failed" | tee -a $(RECORD)/relation_$$corner.txt; \
+	done
+
+# The noise estimate at tt, on the design and on a copy without the hold
+# capacitor, whose figure must move with it
+noise-record: setup
+	mkdir -p $(RECORD)
+	-signoff sim $(CONFIG) noise --corner tt > $(RECORD)/noise_tt.txt
+	rm -rf build/no_hold_capacitor && mkdir -p build/no_hold_capacitor
+	git ls-files --cached --others --exclude-standard | grep -v '^doc/' | tar cf - -T - | tar xf - -C build/no_hold_capacitor
+	cd build/no_hold_capacitor && patch -p1 < tests/faults/no_hold_capacitor.patch
+	-cd build/no_hold_capacitor && signoff sim $(CONFIG) noise --corner tt > $(CURDIR)/$(RECORD)/noise_no_hold_capacitor_tt.txt
+	grep -q "noise_na=" $(RECORD)/noise_tt.txt
+	grep -q "noise_na=" $(RECORD)/noise_no_hold_capacitor_tt.txt
+
+# Each block's shortest bench once at the crossings of the ranges. A
+# missed row is recorded, not fatal, and a bench that cannot run is.
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_high ss_bcs_cold ff_wcs_hot
+crossings: setup
+	mkdir -p $(RECORD)
+	for corner in $(CROSSINGS); do \
+	    : > $(RECORD)/crossings_$$corner.txt; \
+	    for bench in bias clockgen mirror window zero; do \
+	        signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 >> $(RECORD)/crossings_$$corner.txt 2>&1; \
+	        grep -q "^$$bench $$corner" $(RECORD)/crossings_$$corner.txt || { echo "$$bench did not run at $$corner"; exit 1; }; \
+	    done; \
 	done
 
 plots: setup

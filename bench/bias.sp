@@ -1,12 +1,12 @@
 si_bias with a replica J load
-* ---------------------------------------------------------------------------
-* bias.sp  si_bias driving one replica of the memory J source
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
+* bias.sp    si_bias driving one replica of the memory J source
+* ------------------------------------------------------------------------------
 .include ip/si_bias.sp
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Supplies and reference
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 vsupply   vdd       0        {vdd}
 vload     vdd_load  0        {vdd}
 iref      vdd       iref_src 10u
@@ -15,9 +15,9 @@ vref_pin  iref_src  iref     0
 
 xbias     vdd 0 iref vbp vcp  si_bias
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Replica J, drain held at the memory drain level
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 xj        j_tail    vbp      vdd_load vdd_load sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xj_cas    j_drain   vcp      j_tail   vdd_load sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 vdrain    j_drain   0        0.6

@@ -1,7 +1,13 @@
 si_clockgen testbench: phase overlap, gaps, skew, edges and supply current
-* ---------------------------------------------------------------------------
-* clockgen.sp  clock generator timing at 20 MHz
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
+* clockgen.sp    clock generator timing at 20 MHz
+* ------------------------------------------------------------------------------
+.include ip/si_clockgen_inverter.sp
+.include ip/si_clockgen_pass.sp
+.include ip/si_clockgen_nand2.sp
+.include ip/si_clockgen_aoi21.sp
+.include ip/si_clockgen_delay.sp
+.include ip/si_clockgen_driver.sp
 .include ip/si_clockgen.sp
 
 * supply and clock

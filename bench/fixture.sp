@@ -19,8 +19,10 @@ RREFL  vref  irefl 10meg
 VCLK   clks  0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK   clks  clk 200
 
-* input source, a previous stage seen as 10 Mohm and 50 fF
-BIN    0     src   i = {iscale}*v(level)*v(window)
+* input source, a previous stage seen as 10 Mohm and 50 fF. Its current
+* stops with p1, as the previous stage's does when its gate opens, so that
+* it never outlasts the gate switch at a slow corner.
+BIN    0     src   i = {iscale}*v(level)*v(window)*max(0, min(1, v(xdut.p1)/{vdd}))
 RSRC   src   mid   10meg
 CSRC   src   0     50f
 VMID   mid   0     {vdd/2}
@@ -30,8 +32,8 @@ VMIN   src   iin   0
 * would outlast the run
 .ic v(src)={vdd/2}
 
-* window returns the input to zero outside p1
-VWIN   window 0 pulse(0 1 {twin_rise} 1n 1n {twin_high} 50n)
+* 1 ns rising edge of the input, held until p1 has fallen
+VWIN   window 0 pulse(0 1 {twin_rise} 1n 1n 35n 50n)
 
 * device under test
 XDUT   vdd 0 iref clk iin iout si_delay

@@ -1,16 +1,16 @@
 si_mirror with its bias, input current source and held output
-* ---------------------------------------------------------------------------
-* mirror.sp  DC, step and noise figures of si_mirror
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
+* mirror.sp    DC, step and noise figures of si_mirror
+* ------------------------------------------------------------------------------
 .include ip/si_bias.sp
 .include ip/si_mirror.sp
 
 * KLU breaks .noise, so the whole deck stays on the sparse solver.
 .option sparse
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Supplies, reference and clock
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 vsupply   vdd       0        {vdd}
 vbias     vdd_bias  0        {vdd}
 iref      vdd_bias  iref_src 10u
@@ -22,9 +22,9 @@ vp1b      p1b       0        0
 xbias     vdd_bias 0 iref vbp vcp  si_bias
 xmirror   vdd 0 in out p1 p1b vbp vcp  si_mirror
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Input current with its source impedance, and the drain of memory B
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The input is counted at the pin, so the 10 Mohm source loss does not
 * enter the ratio. cdrain stands for the drain of memory B (30 to 60 fF).
 isignal   0         in_src   dc 0 ac 1 pwl(0 0 10n 0 10.1n -10u)
@@ -32,9 +32,9 @@ rsignal   in_src    0        10meg
 vin_pin   in_src    in       0
 cdrain    in        0        40f
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Output held at the level of the next memory drain
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 vout      out       0        0.55
 hsense    sense     0        vout 1
 

@@ -5,7 +5,7 @@ si_delay step testbench
 .include ip/si_delay.sp
 .include bench/fixture.sp
 
-.param iscale=1u twin_rise=2n twin_high=23.5n vnext=0.55
+.param iscale=1u twin_rise=2n vnext=0.55
 .option method=gear reltol=1e-4
 
 * levels in uA, changed in the middle of p2

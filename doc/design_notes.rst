@@ -1,7 +1,7 @@
 ..
-   ---------------------------------------------------------------------------
+   -----------------------------------------------------------------------------
    design_notes.rst    design failures met and their fixes
-   ---------------------------------------------------------------------------
+   -----------------------------------------------------------------------------
 
 ==========================
 si_delay design notes
@@ -90,3 +90,116 @@ as the window bench does it (drain moved 0.21 V each way at 20 uA, tt).
 What is left is mostly the PMOS side, whose cascode has 0.25 to 0.3 V at
 tt. The cell still meets the gain error row at tt with -0.68%, so the row
 stays pending with its figure while the corners are closed.
+
+9. Sampled noise missed the mirror's folded part
+================================================
+
+The noise bench integrated the mirror's output noise to 10 MHz only, but
+the load memory samples it through a loop near 66 MHz, so the mirror's
+white noise folds into the band as the memory's own does. The bench now
+takes the mirror at the load's gate to 1 GHz, less the load's own noise,
+and prints the 10 MHz figure beside it (``make noise-record``, tt,
+schematic). The estimate rose from 48.0 to 54.9 nA with the mirror part
+from 8.7 to 28.0 nA, and the copy without the hold capacitor gives
+203.7 nA. The noise row stands in ``signoff/pending`` until the
+regulated-gate memory lowers J's share (section 2 of the operating window
+record).
+
+10. Input current outlasted the gate switch
+===========================================
+
+The bench source fell at a fixed time, which at ss_cold was 0.33 ns after
+A's gate switch began to open, so part of the falling edge was sampled.
+The source now stops with the cell's own p1, as a previous stage does
+when its gate opens. The step bench at tt gives -0.69% and -0.56% with
+it (``signoff run``, schematic), against -0.68% and -0.55% before.
+
+11. Clock generator cells defined twice
+=======================================
+
+signoff supplies every listed cell and drops the deck's own copies of
+them, but the clock generator's inner gates were not listed, so every
+whole-cell run defined them twice and ngspice warned in each run. Each
+gate now has its own file and is listed as a cell.
+
+12. Width relation did not converge at the cold corners
+=======================================================
+
+In ``make relation-corners`` the search at ss_cold stopped between PMOS
+widths of 0.506 and 0.513 um, and at sf_cold between 0.291 and 0.292 um,
+without reaching the 0.5 nA tolerance in ten steps (run with the clock
+generator of note 14). At ss_cold the gate level lies in the switch's dead zone (section 3
+of the operating window record). The record keeps the failure, and the
+line is derived again once the boosted gate switch is built.
+
+13. Attempts at closing the cold corners
+========================================
+
+Function, gain error and THD miss at ss_cold and at the crossings at
+1.08 V and -40 C. Three attempts are recorded, the first in the first cut
+and the others as trial stacks in plain ngspice (section 2 of the
+operating window record).
+
+1. Cascoded memory, no boost (first cut): gate switch 101 kohm and J
+   margin -0.050 V at ss_cold (``make window``), pattern error 773 nA.
+2. Regulated-gate stack with an unboosted 0.3/1.5 um gate switch: drain
+   held at 0.28 to 0.30 V, J margin +0.43 V at ss_cold, but the gate
+   switch reaches 12 to 177 kohm over the gate range at ss_cold.
+3. As 2 with the NMOS half at 1.45 V: gate switch 4 to 17 kohm at every
+   corner and crossing, but the memory device lacks 0.09 V of saturation
+   at 30 uA and the regulating stage 0.02 V at 10 uA at ff_hot.
+
+The regulated-gate memory is the chosen route. The rows stay in
+``signoff/pending`` with their figures until it is built.
+
+14. Clock overlap short at fast and cold
+========================================
+
+The crossing run (``make crossings``) gave a main-phase overlap of 0.27 ns
+at ff, -40 C, 1.32 V, against 0.3 ns. The delay element's long NMOS slows
+with temperature, which offsets the fast process when hot, but fast and
+cold get no such help. The element's NMOS went from 2 to 2.4 um, which
+gives 0.30 ns there and 0.59 ns at the other end, ff at 125 C and 1.08 V
+(``signoff sim`` clockgen, schematic). Both crossings are now own rows,
+clock_overlap_ff_cold and clock_overlap_max_ff_low.
+
+15. Offset of the extracted cell over its limit
+===============================================
+
+With the drawn si_core in every whole-cell bench, the offset row read
+242.96 nA over its 30 fixed-seed samples (``signoff run``, extracted
+si_core), where the schematic had read 194 nA. The per-sample values of
+the two runs do not track each other, because the extracted netlist draws
+its mismatch in another order, and the same extracted cell read 190 nA
+with the seed set to 2 (``signoff sim`` zero, 30 samples). The hand
+calculation of section 5 of the operating window record gives 195 nA, so
+the cell has no margin and the 30-sample figure falls either side of the
+limit by chance.
+
+Three mirror sizings were tried against the 150 nA aim, each in the
+mirror bench at tt on a copy of the project (not kept). An 11.6 um2 pair
+with four source units a side (20 uA) gives 177 nA by hand calculation and
+an input time constant of 3.1 ns. An 18.8 um2 pair gives 142 nA with four
+units a side but 4.3 ns, and 4.1 ns with five units, and a 14.7 um2 pair
+with five units gives 3.5 ns, all against the 3 ns of the mirror row. The first-cut mirror cannot buy
+offset margin without losing its speed, which is the reason its pair
+moves into the regulating mirror of the chosen route.
+
+Until then the whole-cell benches keep the schematic si_core, with its
+estimated wire loads, and the drawn si_core is signed off in its own
+configuration (``signoff/si_core.toml``), where its extracted netlist meets
+both of its rows. The LVS netlists are the schematics less their wire-load
+capacitors, written by ``make layout``.
+
+16. Circuit faults not seen on the drawn core
+=============================================
+
+While the whole-cell benches simulated the extracted si_core, the two
+circuit faults, which patched only the schematic, changed nothing that was
+simulated, and the faults check reported that neither row failed. Each
+circuit fault now patches the layout script as well, and its entry
+rebuilds the layout, so it stays a fault of the design whichever netlist
+is simulated. The kit's PCell library writes its modules to the temporary
+folder under fixed names, so layouts built side by side for the faults
+tripped over each other. ``make layout`` now gives each tree its own
+temporary folder.

@@ -1,7 +1,7 @@
 ..
-   ---------------------------------------------------------------------------
+   -----------------------------------------------------------------------------
    design_review.rst    findings against the plan and their cover
-   ---------------------------------------------------------------------------
+   -----------------------------------------------------------------------------
 
 =========================
 si_delay design review
@@ -16,6 +16,10 @@ case that fails, its severity, the fix that the design carries and the bench
 or run that covers it. Findings R1 to R10 come from that review. C1 and C2
 came from a second reading of the plan. D1 to D3 are changes to the plan
 that the first cut of the circuit forced, and section 3 states why.
+Findings R11 to R15 come from a review of the first cut and its changes,
+and R16 onwards from a review of the regulated-gate memory chosen in
+section 2 of the operating window record. A status of open means that the
+fix is decided but the circuit does not carry it yet.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -92,31 +96,35 @@ that the first cut of the circuit forced, and section 3 states why.
      - Each memory's gate noise in its sampling phase is integrated to
        1 GHz and referred through gm, then summed with the mirror's noise
        to 10 MHz.
-     - noise bench. The run on the copy without the hold capacitor is
-       not built yet.
+     - noise bench (make noise-record): 54.9 nA at tt, and 203.7 nA on
+       the copy without the hold capacitor.
    * - R10
      - Faults that shift A and B alike cancel at the output and fail no
        row.
      - serious
      - Faults that break the A/B symmetry or that extraction sees.
-     - Faults gate_switch_phase (pedestal) and no_hold_capacitor
-       (gain_error). The layout fault comes with the layout.
+     - Faults gate_switch_phase (function_tt) and no_hold_capacitor
+       (gain_error_tt), which patch the schematic and the layout, and
+       layout_clock_on_gate (core_pedestal of the extracted si_core in its
+       own configuration).
    * - C1
      - Fast NMOS with slow PMOS at -40 C and 1.08 V lowers the gate level
        while the PMOS switch still needs 0.60 V. No locked corner holds
        this case.
      - serious
      - The crossing is added to the switch map and to the own rows.
-     - Own rows window_switch_fs_cold and function_fs_cold. Open, see
-       signoff/pending.
+     - Own rows window_switch_fs_cold and function_fs_cold. Still open
+       (50.8 kohm and 633 nA), listed in signoff/pending.
    * - C2
      - A boosted early phase alone leaves the input and mirror gates in
        the dead zone, so the drains move with the signal.
      - serious
      - A boosted design must boost the NMOS of the input and mirror gates
        as well, and the drop of these gates at 10 uA is limited.
-     - Own row window_input_drop (50 mV). The boosted phases are not
-       built yet.
+     - Own row window_input_drop (50 mV). Still open. In the chosen
+       route the input and mirror gates sit at the 0.28 V drain level,
+       where their NMOS halves conduct unboosted (0.09 to 0.27 kohm in the
+       trial stack), so they need no boost.
    * - D1
      - A plain NMOS cascode reaches only 0.35 to 0.5% of gm on sg13_lv,
        whose devices have 0.1 to 0.2 Mohm at 20 uA even at 4 um.
@@ -136,6 +144,118 @@ that the first cut of the circuit forced, and section 3 states why.
      - The vbp replica is a full copy of J at 20 uA.
      - pattern and step benches.
 
+   * - R11
+     - On a +10 uA sample the mirror input carries 25 uA and sits at 0.75
+       V at ff_hot, so B's drain does too. J of B and its cascode, and the
+       mirror's input sources, leave saturation, which gives -4.7% at
+       ff_hot and -5.1% at fs_hot.
+     - serious
+     - Bound the mirror input level over 5 to 25 uA. The chosen route
+       holds it at the memory drain level with a regulating stage.
+     - Own row window_mirror_level, -0.021 V at tt to -0.092 V at fs_hot
+       (make window). step bench (db_max_v, gain_error). Open.
+   * - R12
+     - A boosted early phase moves only the switch. At ss_cold Vg at
+       30 uA leaves 0.38 V for J and its cascode, which need 0.48 V.
+     - serious
+     - Close the 1.08 V stack on paper for every corner and crossing
+       before the circuits change. Done in sections 1 and 2 of the
+       operating window record, which choose the regulated-gate memory.
+     - window bench at the five corners and two crossings (make window).
+       Open until the circuit is built.
+   * - R13
+     - A boosted NMOS alone adds about nine times the channel charge that
+       the width line balances, and turns off later in its edge than the
+       PMOS.
+     - serious
+     - The boosted NMOS stays at minimum width, the width line is derived
+       again with the boosted phase at every corner, and skew is measured
+       where each device crosses its threshold.
+     - relation bench at every corner (make relation-corners) and the
+       clock generator bench. Open, the boost is not built.
+   * - R14
+     - VDD + 0.4 V is 1.72 V at 1.32 V and -40 C, above the 1.65 V at
+       which the kit characterizes its lv cells.
+     - serious
+     - A boost of fixed absolute level derived from iref, about 1.45 V,
+       and an own row on the peak |Vgs|, |Vgd| and |Vds| of every boosted
+       device at ff, -40 C, 1.32 V.
+     - Open, the boost is not built.
+   * - R15
+     - The mirror's noise was integrated to 10 MHz only, while the load
+       samples it through a loop near 66 MHz.
+     - serious
+     - The noise bench takes the mirror at the load's gate to 1 GHz, less
+       the load's own noise, and prints the 10 MHz figure beside it.
+     - noise bench: noise_na 54.9 nA at tt with the mirror at 28.0 nA
+       (8.7 nA to 10 MHz), 203.7 nA on the copy without the hold
+       capacitor (make noise-record). The row is open.
+   * - R16
+     - The holding conductance of a regulated-gate memory at a 0.28 V
+       drain is 18 to 69 uS, not a few uS: the memory device gives 22 uS
+       at 30 uA at tt and 38 uS at ff_hot, and the regulating stage with
+       its output open adds 6 to 9 uS. With the 5.9 to 7.3 mV drain shift
+       A loses -1.5% at tt and -3.4% at ff_hot, and B at the mirror input
+       -2.0% and -5.7%. A drain offset of 10 to 20 mV drives the open
+       stage output to the rail, which loses 0.7 to 3.5 uA.
+     - serious
+     - Stage gain of 40 dB or more (cascoded stage and load), the
+       receiving stage sensing the holding drain directly so that the
+       input-gate drop drops out, the mirror stage at the memory's level,
+       and a memory device of lower output conductance. A window row for
+       the error per transfer of 0.1%.
+     - Open. Trial runs of single devices and small stacks outside the
+       project. A hold bench (A at B's level, B at the mirror's) at every
+       corner is to come with the circuit.
+   * - R17
+     - At ff_hot no drain level keeps both the memory device and the
+       regulating stage saturated: the memory at 30 uA needs 0.414 V or
+       more, the stage at 10 uA allows 0.164 V or less. No memory size in
+       a sweep of W 1 to 8 um and L 0.13 to 1 um closes the gap. The
+       stage current also flows through the memory, so with J at 20 uA
+       the memory spans 20 to 40 uA.
+     - serious
+     - A level shift (a follower) between the stage output and the gate
+       switch, so the stage's drain sits above the memory gate, and J set
+       to 20 uA less the stage current.
+     - Open. Window rows for the memory at 30 uA, the stage at 10 uA and
+       the mirror stage at 5 uA at every corner are to come with the
+       circuit.
+   * - R18
+     - The drain node is loaded by the stage's source conductance and is
+       not an integrator, so the loop has one integrator and 63 to 81
+       degrees of margin without a series resistor. The resistor slows
+       what is stored: 1.43% left after 22 ns at ff_hot with none, 9.7%
+       with the 10.7 kohm that critical damping would need. The 0.15%
+       claimed in the operating window record was wrong, and R1 reopens,
+       since gm at 10 uA is 75 uS at ff_hot.
+     - serious
+     - No series resistor. gm at 10 uA of 110 uS or more at every corner,
+       or a smaller hold capacitance within the noise budget.
+     - Open. step bench in both signs at ff_hot and fs_hot, printing the
+       residual on the hold capacitor, and the loop bench.
+   * - R19
+     - A boost of iref times an rppd resistor spans 1.30 to 1.62 V over
+       the sheet spread, and three diode-connected devices 1.19 to 1.69 V.
+       At ss, -40 C, 1.08 V with bcs resistors (1.295 V) the gate switch
+       has 25 to 61 kohm and the loop 42 degrees of margin.
+     - moderate
+     - Regulate the boost against a switch replica at the worst gate
+       level, clamped at 1.5 V. A 0.3 um boosted NMOS still keeps its
+       charge small.
+     - Open. Crossing runs (ss cold with bcs, ff cold with wcs) printing
+       the boost level, switch resistance and loop margin, and the stress
+       row.
+   * - R20
+     - The noise estimate left out the regulating stage's load, whose
+       current enters the drain one for one, like J. With it each memory
+       gives 28 to 30 nA and the total is 49 to 52 nA against 50 nA.
+     - moderate
+     - Lower the stage current or its load's gm, and count the load in
+       the estimate.
+     - Open. noise bench with the stage and its load in each memory's
+       .noise.
+
 2. Checked and found sound
 ==========================
 
@@ -145,6 +265,14 @@ power budget, kT/C for the hold capacitor, held-gate leakage, the loop
 margin and the CPU budget were found sound in the review of the plan.
 The loop margin is covered by the loop bench.
 
+The review of the regulated-gate route found sound: the channel charge of
+a 0.15 um boosted NMOS, which a 0.26 to 0.31 um PMOS balances at all seven
+corners and crossings with a signal-dependent part near 0.03% per memory;
+the loop margin without a series resistor (63 to 81 degrees); start-up of
+the memory loop from a 5 ns supply ramp at ss_cold and ff_hot; an offset
+near 140 nA; J's headroom (+0.40 to +0.65 V); and power near 180 uW.
+These come from its own trial runs, not from the project's benches.
+
 3. Changes to the plan
 ======================
 
@@ -153,5 +281,4 @@ The booster is one NMOS at 5 uA from a J unit, so no vcn line is needed and
 the bias no longer makes one. The regulated loop is inside the sampling
 loop that the loop bench breaks at the gate. D2 raises the hold capacitor
 from about 0.3 pF to 0.39 pF. D3 moves 10 uA of the bias budget to the vbp
-replica. These changes have not been through a review by readers outside
-the design.
+replica. These changes were read in the review that gave R11 to R15.

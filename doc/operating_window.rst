@@ -1,89 +1,269 @@
 ..
-   ---------------------------------------------------------------------------
-   operating_window.rst    switch map, width relation, boost decision
-   ---------------------------------------------------------------------------
+   -----------------------------------------------------------------------------
+   operating_window.rst    voltage stack, memory route, switch map, relation
+   -----------------------------------------------------------------------------
 
 =================================
 si_delay memory operating window
 =================================
 
-1. Gate switch map
+1. Voltage stack of the first cut
+=================================
+
+Each memory of the first cut is an NMOS device with a regulated cascode
+under a cascoded PMOS source J. While a memory samples, its gate switch
+ties the gate to the drain, so the drain sits at the gate level of the
+sampled current. While A holds, its drain is B's sampling node, and while
+B holds, its drain is the mirror input. The window bench (``make window``,
+recorded in ``runs/window_*.txt``) measures all of these levels on the
+schematic at the five corners and at two crossings of the ranges, fs at
+-40 C and 1.08 V (fs cold) and ff at -40 C and 1.32 V (ff cold).
+
+The following table gives the gate levels, which are also the sampling
+drain levels, and the mirror input over 5 to 25 uA in its pair.
+
+===============  ======  ======  ======  ======  ======  ======
+Corner           Vg at   Vg at   Vg at   Mirror  Mirror  Mirror
+                 10 uA   20 uA   30 uA   5 uA    15 uA   25 uA
+===============  ======  ======  ======  ======  ======  ======
+tt               0.51 V  0.58 V  0.62 V  0.40 V  0.56 V  0.71 V
+ss_cold          0.60 V  0.66 V  0.70 V  0.42 V  0.58 V  0.74 V
+ff_hot           0.42 V  0.50 V  0.57 V  0.36 V  0.58 V  0.78 V
+sf_cold          0.57 V  0.63 V  0.67 V  0.41 V  0.56 V  0.71 V
+fs_hot           0.44 V  0.52 V  0.59 V  0.37 V  0.59 V  0.80 V
+fs cold          0.52 V  0.57 V  0.61 V  0.39 V  0.52 V  0.68 V
+ff cold          0.49 V  0.55 V  0.59 V  0.39 V  0.50 V  0.60 V
+===============  ======  ======  ======  ======  ======  ======
+
+The next table gives the saturation margins, each the drain-source voltage
+less the saturation voltage that the device model reports, and the gate
+switch overdrive (Vgs less the threshold with its body effect) at the gate
+levels of 10 and 30 uA. J is taken at 30 uA in a sampling memory, J at the
+mirror is B's J and cascode together with the mirror's input sources while
+the mirror carries 25 uA, and the memory cascode is the regulated NMOS
+cascode at 30 uA. Margins below 50 mV miss the window.
+
+===============  =======  =======  =======  ============  ============
+Corner           J at     J at     Memory   NMOS switch   PMOS switch
+                 30 uA    mirror   cascode  10 / 30 uA    10 / 30 uA
+===============  =======  =======  =======  ============  ============
+tt               +0.050   -0.021   +0.040   +0.17 / +0.05 -0.02 / +0.10
+ss_cold          -0.050   -0.091   +0.147   -0.11 / -0.22 -0.01 / +0.10
+ff_hot           +0.060   -0.069   -0.123   +0.50 / +0.34 -0.01 / +0.15
+sf_cold          -0.029   -0.063   +0.124   -0.06 / -0.16 +0.05 / +0.16
+fs_hot           +0.063   -0.092   -0.099   +0.44 / +0.28 -0.08 / +0.08
+fs cold          +0.027   -0.037   +0.080   +0.06 / -0.05 -0.07 / +0.03
+ff cold          +0.045   +0.003   +0.060   +0.35 / +0.25 -0.04 / +0.07
+===============  =======  =======  =======  ============  ============
+
+Three faults show in these figures. At 1.08 V and -40 C no switch half has
+overdrive over the whole range, and J has no room at 30 uA. At the hot
+corners the memory cascode leaves saturation at 30 uA (-0.12 V at ff_hot),
+and the mirror input reaches 0.78 to 0.80 V at 25 uA, where B's J stack and
+the mirror's input sources leave saturation. The own row
+window_mirror_level holds that last margin to 50 mV at every corner.
+
+The tt noise of the first cut is 48.0 nA with the mirror integrated to
+10 MHz, and 54.9 nA with the mirror taken at the load's gate to 1 GHz,
+where its part is 28.0 nA (``make noise-record``, note 9 of the design
+notes). Its ff_hot step error
+is -4.7%, mostly from the hot-corner saturation above.
+
+2. Route for the memory
+=======================
+
+2.1 Cascoded memory
+-------------------
+
+A diode-connected memory puts its drain at its gate level, so one device
+must satisfy two bounds at once. J and its cascode need 0.48 V plus
+50 mV of margin at 1.08 V, which caps Vg at 30 uA at ss_cold near 0.55 V.
+The regulated cascode needs its booster's Vgs plus the cascode's
+saturation voltage under the drain, which asks for Vg at 10 uA at ff_hot
+of at least 0.45 V. The gate level of one device spreads by 0.28 V between
+these two cases (0.42 V to 0.70 V for the 1/0.2 um device above, and 0.27
+to 0.34 V for the other sizes in the trial sweep of section 2.3), against
+a window of about 0.1 V. A boosted early phase mends neither bound, and a
+lower J overdrive raises J's noise. The cascoded memory is therefore not
+taken further.
+
+2.2 Regulated-gate memory
+-------------------------
+
+The route holds each memory's drain at a fixed level with an NMOS
+common-gate stage in the sampling loop. The stage senses the drain at its
+source, its gate sits on a bias line, and its drain, loaded by a small
+PMOS source, drives the memory gate through the gate switch. The drain
+then sees the same voltage while the memory samples and while it holds,
+so J needs no cascode, and the gate level is set only by the device and
+its current. The mirror input is held at the same level by the same kind
+of stage, so B's drain no longer follows the mirror current.
+
+The drain level was placed at about 0.28 V, where the NMOS halves of the
+input gates and of the mirror input gate conduct at every corner without
+a boost. The memory gate level then lies between 0.39 V (ff_hot, 10 uA)
+and 0.68 V (ss_cold, 30 uA) for a 1/0.5 um device, and at 1.08 V and -40
+C part of this range falls in the dead zone of an unboosted transmission
+gate. The NMOS half of each gate switch is therefore driven from a boosted
+early phase. The boost was drawn as a fixed absolute level of about 1.45 V
+derived from iref, never a supply-referred increment, so that no device
+sees more than 1.5 V at any corner or crossing. The boosted NMOS stays at minimum width.
+Only p1e and p2e are boosted, and the input and mirror gates stay on the
+plain phases.
+
+The conductance error now comes from the small drain movement between the
+phases, which is the drop of the input gate plus the input resistance of
+the two regulating loops, about 3 to 8 mV at 10 uA, against 0.21 V in the
+cascoded memory. The draft counted on a holding conductance of a few uS,
+which would cost 0.1% per transfer without a cascode on the memory device.
+The review measured far more (section 2.4).
+
+2.3 Trial stack
+---------------
+
+A regulated-gate stack was tried in plain ngspice at the five corners and
+the crossings above (memory 1/0.5 um, common-gate stage 10/1 um at 5 uA,
+J as three 2/4 um units, 8/0.13 um input gates, drain level from 5 uA in
+an rppd resistor). These runs are trial runs and are not kept in the
+project. They gave the figures in the following table, over the 10 to
+30 uA range of the memory.
+
+===============  ==========  ============  =========  ==========  ==========
+Corner           Drain       Memory gate   J margin   Gate switch Input gate
+===============  ==========  ============  =========  ==========  ==========
+tt               0.28-0.29   0.49-0.63 V   +0.51 V    5.1-7.6 k   0.13 k
+ss_cold          0.30        0.56-0.68 V   +0.43 V    9.0-17 k    0.27 k
+ff_hot           0.27-0.28   0.41-0.60 V   +0.58 V    4.4-5.4 k   0.11 k
+sf_cold          0.27-0.28   0.53-0.65 V   +0.45 V    6.6-9.5 k   0.21 k
+fs_hot           0.29-0.30   0.43-0.62 V   +0.54 V    4.9-6.9 k   0.12 k
+fs cold          0.27-0.28   0.48-0.59 V   +0.45 V    4.3-6.3 k   0.17 k
+ff cold          0.26        0.45-0.57 V   +0.70 V    3.8-4.9 k   0.09 k
+===============  ==========  ============  =========  ==========  ==========
+
+The gate switch figures are for a 0.15/0.13 um NMOS at 1.45 V and a
+0.3/0.13 um PMOS. Without the boost, even a 0.3/1.5 um switch has 12 to
+177 kohm at ss_cold over the same gate range. Two margins are still
+short in the trial, both at the hot corners: the memory device lacks 0.09
+V of saturation at 30 uA, and the common-gate stage lacks 0.02 V at 10 uA,
+because at ff_hot the memory threshold is low while its 30 uA overdrive is
+large. The review showed that no device size closes these two (R17),
+which leads to the level shift of section 2.5.
+
+2.4 Review of the route
+-----------------------
+
+The route went to a review by a reader outside the design, whose findings
+are R16 to R20 in the design review record. Its trial runs of single
+devices and small stacks, outside the project, broke the route as drawn
+above in three places.
+
+The holding conductance at a 0.28 V drain is 18 to 69 uS, mostly from the
+memory device near the edge of saturation and from the regulating stage
+whose output floats while the memory holds, so the 6 to 7 mV drain shift
+still costs 1.5 to 5.7% per transfer (R16). At ff_hot the memory device
+needs at least 0.41 V at 30 uA, while the stage allows at most 0.16 V at
+10 uA, and no device size closes that gap (R17). The drain is loaded by
+the stage's source and is not an integrator, so the loop needs no series
+resistor, and with one the stored value settles more slowly. The 0.15%
+settling estimate of the earlier draft was wrong: without the resistor
+1.43% is left after 22 ns at ff_hot, where gm at 10 uA is 75 uS (R18).
+The noise estimate also left out the stage's load, which gives 28 to
+30 nA for each memory and 49 to 52 nA in all (R20), and a boost of iref
+times a resistor spreads from 1.30 to 1.62 V (R19).
+
+2.5 Status
+----------
+
+The cascoded memory stays ruled out by section 2.1, so the drain is still
+to be held at a fixed level. The stack is closed again on paper with the
+changes that the review asks for: a level shift between the stage output
+and the gate switch so that the drain can sit high enough for the memory
+device, a cascoded stage and load of 40 dB or more, the receiving stage
+sensing the holding drain directly, the stage kept from drawing current
+while its memory holds, no series resistor, gm at 10 uA of 110 uS or more,
+and a boost regulated against a switch replica and clamped at 1.5 V. That
+stack goes to the same review before the circuits change, and until then
+the first cut stays in place and its missed rows stay in
+``signoff/pending``.
+
+3. Gate switch map
 ==================
 
-The gate switch of each memory is a CMOS transmission gate of 0.6 um NMOS
-and 0.77 um PMOS at 0.13 um, on the early phase. Its on-resistance was
+The gate switch of the first cut is a CMOS transmission gate of 0.6 um
+NMOS and 0.77 um PMOS at 0.13 um, on the early phase. Its on-resistance was
 mapped against the memory gate level from 0.30 to 0.90 V, with the gate
-fully on and each bulk at its rail, by ``make window`` (the window bench at
-the five corners and at fs, -40 C, 1.08 V). The same run finds the memory
-gate level over the 10 to 30 uA range, gm at 10 uA, the saturation margin
-of J and its cascode at 30 uA, the conductance of a holding memory over a
-0.21 V drain swing, and the drop of the input gate at 10 uA. The map is
-plotted in ``switch_map.png`` and recorded in ``runs/``.
+fully on and each bulk at its rail, by ``make window``. The map is plotted
+in ``switch_map.png`` and recorded in ``runs/``. At ss_cold the switch
+stays under 15 kohm only below 0.39 V or above 0.72 V, at fs cold only
+below 0.45 V or above 0.70 V.
 
-The following table gives the window at each corner (fs -40 C is fs at
--40 C and 1.08 V), from that run on the
-schematic. The limits are those of the plan's operating window, held as the
-project's own rows.
-
-========  =======  =======  ===========  =======  ========  =========  ========
-Corner    Vg10     Vg30     Switch       gm10     J margin  go / gm    Input
-                            (at most     (at       (at least  (at most   drop (at
-                            15 kohm)     least     0.05 V)   0.065%)    most
-                                         110 uS)                        50 mV)
-========  =======  =======  ===========  =======  ========  =========  ========
-tt        0.515 V  0.623 V  11.8 kohm    130 uS   0.050 V   0.158%     36 mV
-ss_cold   0.601 V  0.697 V  101 kohm     147 uS   -0.050 V  2.44%      167 mV
-ff_hot    0.418 V  0.567 V  3.1 kohm     101 uS   0.060 V   0.129%     9 mV
-sf_cold   0.574 V  0.670 V  28.2 kohm    148 uS   -0.029 V  1.55%      103 mV
-fs_hot    0.443 V  0.588 V  4.2 kohm     102 uS   0.063 V   0.111%     11 mV
-fs -40 C  0.517 V  0.613 V  50.8 kohm    147 uS   0.027 V   0.514%     80 mV
-========  =======  =======  ===========  =======  ========  =========  ========
-
-At tt the switch, gm and input drop rows hold. The J margin misses by
-0.3 mV and the conductance is 2.4 times its limit, and both stand in
-``signoff/pending``. The cold corners miss on every line but gm, because
-the gate level falls into the switch's dead zone (0.45 to 0.75 V at
-ss_cold, where the peak is 320 kohm near 0.55 V) and, at 1.08 V, the stack
-has 0.38 V left for J and its cascode.
-
-2. Width relation
+4. Width relation
 =================
 
 For each NMOS width from 0.15 to 2 um, the relation bench finds by regula
 falsi the PMOS width that zeroes the pedestal of one memory at zero input.
 The memory samples on p1e from the clock generator and then holds against a
 source at its own sampling level. The run ``make relation`` at tt gave the
-following line, with a largest residual of 2 nm.
+following line, with a largest residual of 3 nm.
 
-    Wp = 1.2661 Wn + 0.0046 um        (tt, schematic)
+    Wp = 1.267 Wn + 0.0045 um        (tt, schematic)
 
 The published line for the 0.25 um process, Wp = 0.97 Wn + 6.4 um, does not
 carry over. Its large offset belongs to that process, while on sg13_lv the
 two channels balance at a near-constant ratio of the widths, set by the
 ratio of the channel charges at a gate level of 0.58 V. The cell uses
-Wn = 0.6 um and Wp = 0.77 um. The line at tt gives 0.764 um, which moves the
-pedestal of one memory by about 2 nA, and the A and B pedestals cancel at
-the output. The drift of the line over the corners is ``make
-relation-corners``, which has not been run yet.
+Wn = 0.6 um and Wp = 0.77 um.
 
-3. Memory length and the boosted early phase
-============================================
+The run ``make relation-corners`` gives the line at each corner, and
+``make plots`` draws them with the drift of slope and offset in
+``relation.png``. The following table gives the lines, on the schematic.
 
-The memory device is 1/0.2 um. The length was taken from the noise and gm
-budget at tt (section 2 of the design notes), since no length puts the
-gate in a conducting part of the map at the cold corners. At ss_cold the
-switch resistance stays under 15 kohm only below 0.45 V or above 0.75 V.
-A gate level above 0.75 V at 10 uA would leave J and its cascode less than
-0.33 V at 30 uA and 1.08 V, where their saturation voltages add to about
-0.48 V, and a gate level
-under 0.45 V at 30 uA would leave the regulated cascode too little
-headroom at ff_hot, where the same device sits 0.13 to 0.18 V lower.
+=========  ======  ===============  =========================
+Corner     Slope   Offset           Residual
+=========  ======  ===============  =========================
+tt         1.267   +0.005 um        0.002 um
+ff_hot     1.438   -0.052 um        0.005 um
+fs_hot     1.485   -0.055 um        0.010 um
+ss_cold    none                     search did not converge
+sf_cold    none                     search did not converge
+=========  ======  ===============  =========================
 
-The decision is therefore to drive the NMOS gates of the gate switches from
-a boosted early phase, at VDD + 0.4 V clamped at 1.5 V, which lets the NMOS
-channel conduct up to a gate level of about 0.75 V at ss_cold. The NMOS
-halves of the input gates and of the mirror's input gate must be boosted as
-well, since they carry the signal at the same levels, and their drop at
-10 uA is held to 50 mV by the own row window_input_drop. The boosted phases
-are not built in this first cut, which is sized for tt, and the cold rows
-stay in ``signoff/pending`` until they are.
+The slope rises by 17% from tt to the hot corners. There the sampling
+level is 0.50 to 0.52 V against 0.58 V at tt (same records), so the NMOS
+half has more overdrive and the PMOS half less, and a wider PMOS is needed
+for the same NMOS. At ss_cold and sf_cold the gate level lies in the dead zone of
+section 3 and the search stops without a zero inside its tolerance (note
+12 of the design notes). The line is derived again with the boosted gate
+switch of the chosen route.
+
+5. Offset split
+===============
+
+The output offset comes from the mirror, since each memory removes its own
+threshold and J mismatch when it samples. The split below is a hand
+calculation from the kit's mismatch parameters (3.9 mV um threshold and
+0.5% um current factor for each NMOS, 2.2 mV um and 0.33% um for each
+PMOS, divided by the root of the gate area) and the device gm at tt from
+an operating point of the mirror with its bias (pair: 92.7 uS at 16.2 uA,
+source unit: 27.0 uS at 5.4 uA).
+
+===========================  ========  ===========  ===========
+Part                         Area      Sigma now    Sigma with
+                                                    15 um2 pair
+===========================  ========  ===========  ===========
+Mirror pair, two devices     7.5 um2   191 nA       135 nA
+Input sources, three units   16 um2    27 nA        27 nA
+Output sources, three units  16 um2    27 nA        27 nA
+Total of the mirror                    195 nA       140 nA
+===========================  ========  ===========  ===========
+
+The 195 nA agrees with the 194 nA that the offset row measured over 30
+samples, so the rest of the cell (the A and B residual and the mirror's
+regulating amplifiers) adds little. A 30-sample sigma is uncertain by about
+13%, so the cell aims at 150 nA by hand calculation. That needs a pair of
+about 15 um2 at the same gm/I. In the first cut's mirror this doubles the
+gate capacitance, and with it the input time constant, which already misses
+3 ns at the hot corners, and three sizings tried in the mirror bench all
+missed 3 ns at tt (note 15 of the design notes). In the regulating mirror
+of the chosen route the pair's gate is driven by the regulating stage, so
+the larger pair is placed there.

@@ -5,6 +5,12 @@
 .include si_memory.sp
 .include si_core.sp
 .include si_mirror.sp
+.include si_clockgen_inverter.sp
+.include si_clockgen_pass.sp
+.include si_clockgen_nand2.sp
+.include si_clockgen_aoi21.sp
+.include si_clockgen_delay.sp
+.include si_clockgen_driver.sp
 .include si_clockgen.sp
 
 .subckt si_delay vdd vss iref clk iin iout

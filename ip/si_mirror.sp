@@ -1,20 +1,20 @@
-* ---------------------------------------------------------------------------
-* si_mirror.sp  unity output mirror with regulated cascodes
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
+* si_mirror.sp    unity output mirror with regulated cascodes
+* ------------------------------------------------------------------------------
 
 .subckt si_mirror vdd vss in out p1 p1b vbp vcp
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Input gate
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * 1/0.3 um: 0.3 um has a lower threshold than 0.13 um, 4 kohm at 0.6 V, tt
 xgate_n       in        p1       diode     vss  sg13_lv_nmos w=1u   l=0.3u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 * 2/0.3 um: carries the gate above 0.55 V, where the NMOS channel weakens
 xgate_p       in        p1b      diode     vdd  sg13_lv_pmos w=2u   l=0.3u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Bias sources, three J units on each side
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * 4/4 um: the 5 uA unit of J, so the 15 uA tracks J and holds the area
 xsource_in1   tail_in1  vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 * 4/4 um: 5 uA unit
@@ -41,17 +41,17 @@ xshield_out2  out       vcp      tail_out2 vdd  sg13_lv_pmos w=8u   l=2u   as=2.
 * 8/2 um: cascode of the unit
 xshield_out3  out       vcp      tail_out3 vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Signal pair
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * 2.5/3 um: 0.55 V at 15 uA, small enough for 2.8 ns at 5 uA
 xpair_in      drain_in  diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 * 2.5/3 um: matched to the input device
 xpair_out     drain_out diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Regulated cascodes
-* ---------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The pair drains sit at the gate level of the amplifiers, about 0.29 V at
 * tt. The amplifiers have the pair length, so that this level follows the
 * input node at 5 uA over the corners and the input cascode keeps its drop.

@@ -35,14 +35,19 @@ wrdata memory.txt v(d) gm input_drop
 .endc
 """
 
-# A holding memory: the gate is held at its 20 uA sampling level with the
-# switch open, and the drain moves by 0.21 V each way.
-HOLDING = BIAS + """
+# A holding memory, its gate held at GATE with the switch open and its
+# drain forced to DRAIN
+HELD = BIAS + """
 VOFF  off 0 0
 VON   on  0 {vdd}
-VG    g   0 LEVEL
-VD    d   0 LEVEL
+VG    g   0 GATE
+VD    d   0 DRAIN
 XMEM  vdd 0 d d open g off on off on vbp vcp si_memory
+"""
+
+# The gate at its 20 uA sampling level, and the drain moved by 0.21 V each
+# way
+HOLDING = HELD + """
 .dc VD LOW HIGH 0.01
 .control
 run
@@ -51,7 +56,7 @@ wrdata holding.txt i(VD)
 """
 
 # J and its cascode at 30 uA, against the saturation voltage that the
-# device model reports
+# device model reports, and the gate switch overdrive at 30 and 10 uA
 MARGIN = MEMORY.replace("IIN   0 in 0", "IIN   0 in 10u").split(".dc")[0] + """
 .control
 op
@@ -59,6 +64,54 @@ let source_j = v(vdd) - v(xmem.j)
 let source_c = v(xmem.j) - v(d)
 let margin_j = source_j - abs(@n.xmem.xj.nsg13_lv_pmos[vdss])
 let margin_c = source_c - abs(@n.xmem.xjc.nsg13_lv_pmos[vdss])
+let margin_m = v(xmem.x) - @n.xmem.xm.nsg13_lv_nmos[vdss]
+let margin_cascode = v(d) - v(xmem.x) - @n.xmem.xc.nsg13_lv_nmos[vdss]
+let drive_n30 = @n.xmem.xsn.nsg13_lv_nmos[vgt]
+let drive_p30 = @n.xmem.xsp.nsg13_lv_pmos[vgt]
+echo "margin_j = $&margin_j"
+echo "margin_c = $&margin_c"
+echo "margin_m = $&margin_m"
+echo "margin_cascode = $&margin_cascode"
+echo "drive_n30 = $&drive_n30"
+echo "drive_p30 = $&drive_p30"
+alter IIN dc = -10u
+op
+let drive_n10 = @n.xmem.xsn.nsg13_lv_nmos[vgt]
+let drive_p10 = @n.xmem.xsp.nsg13_lv_pmos[vgt]
+echo "drive_n10 = $&drive_n10"
+echo "drive_p10 = $&drive_p10"
+.endc
+"""
+
+# The mirror input, which is B's drain while B drives the mirror, over
+# 5 to 25 uA in the pair, and the margin of the mirror's input sources at
+# 25 uA
+MIRROR = BIAS + """
+VP1   p1  0 {vdd}
+VP1B  p1b 0 0
+IIN   0 min 0
+XMIR  vdd 0 min mout p1 p1b vbp vcp si_mirror
+VOUT  mout 0 0.55
+.dc IIN -10u 10u 1u
+.control
+run
+wrdata mirror.txt v(min)
+alter IIN dc = 10u
+op
+let margin_source = v(vdd) - v(xmir.tail_in1) - abs(@n.xmir.xsource_in1.nsg13_lv_pmos[vdss])
+let margin_shield = v(xmir.tail_in1) - v(xmir.diode) - abs(@n.xmir.xshield_in1.nsg13_lv_pmos[vdss])
+echo "margin_source = $&margin_source"
+echo "margin_shield = $&margin_shield"
+.endc
+"""
+
+# J of B and its cascode while B holds with its drain at the mirror's
+# 25 uA input level
+HELD_AT_MIRROR = HELD + """
+.control
+op
+let margin_j = v(vdd) - v(xmem.j) - abs(@n.xmem.xj.nsg13_lv_pmos[vdss])
+let margin_c = v(xmem.j) - v(d) - abs(@n.xmem.xjc.nsg13_lv_pmos[vdss])
 echo "margin_j = $&margin_j"
 echo "margin_c = $&margin_c"
 .endc
@@ -105,11 +158,13 @@ def main():
     vg10, vg20, vg30 = (float(numpy.interp(i, memory_current, gate)) for i in (10e-6, 20e-6, 30e-6))
     gm10 = float(numpy.interp(10e-6, memory_current, gm))
     headroom30 = vdd - vg30
-    margin = spice.run("margin", MARGIN, expect=("margin_j", "margin_c"))
+    margin = spice.run("margin", MARGIN, expect=("margin_j", "margin_c", "margin_m", "margin_cascode",
+                                                 "drive_n30", "drive_p30", "drive_n10", "drive_p10"))
     input_drop = float(max(abs(numpy.interp(-10e-6, current, drop)), abs(numpy.interp(10e-6, current, drop))))
 
     # output conductance of a holding memory over the 2i/gm swing
-    body = HOLDING.replace("LEVEL", f"{vg20:.5f}").replace("LOW", f"{vg20 - 0.21:.5f}").replace("HIGH", f"{vg20 + 0.21:.5f}")
+    body = HOLDING.replace("GATE", f"{vg20:.5f}").replace("DRAIN", f"{vg20:.5f}")
+    body = body.replace("LOW", f"{vg20 - 0.21:.5f}").replace("HIGH", f"{vg20 + 0.21:.5f}")
     spice.run("holding", body)
     drain, (held,) = load(os.path.join(folder, "holding.txt"), 1)
     gm20 = float(numpy.interp(20e-6, memory_current, gm))
@@ -141,6 +196,20 @@ def main():
     print(f"go_ratio_pct = {100 * conductance / gm20:.4f}")
     print(f"input_drop_mv = {1e3 * input_drop:.2f}")
     print(f"map_points = {int(numpy.count_nonzero(inside))}")
+    print(f"memory_cascode_margin_v = {min(margin['margin_m'], margin['margin_cascode']):.4f}")
+    for name in ("drive_n10", "drive_n30", "drive_p10", "drive_p30"):
+        print(f"switch_{name}_v = {margin[name]:.4f}")
+
+    # mirror input level and B's J stack at the mirror's 25 uA level
+    mirror = spice.run("mirror", MIRROR, expect=("margin_source", "margin_shield"))
+    pair, (mirror_level,) = load(os.path.join(folder, "mirror.txt"), 1)
+    level25 = float(numpy.interp(10e-6, pair, mirror_level))
+    body = HELD_AT_MIRROR.replace("GATE", f"{vg10:.5f}").replace("DRAIN", f"{level25:.5f}")
+    held = spice.run("held_at_mirror", body, expect=("margin_j", "margin_c"))
+    print(f"mirror_level5_v = {float(numpy.interp(-10e-6, pair, mirror_level)):.4f}")
+    print(f"mirror_level15_v = {float(numpy.interp(0.0, pair, mirror_level)):.4f}")
+    print(f"mirror_level25_v = {level25:.4f}")
+    print(f"mirror_j_margin_v = {min(held['margin_j'], held['margin_c'], mirror['margin_source'], mirror['margin_shield']):.4f}")
 
 
 if __name__ == "__main__":

@@ -26,9 +26,9 @@ The measured total is the power row of section 1.
 |-------------|-------------------------------------------------------------------------|--------------|
 | si_bias     | 10 uA reference, vbp replica of J at 20 uA, vcp for 0.3 V across J      | 30 uA and iref |
 | si_memory   | NMOS memory with regulated cascode, cascoded PMOS J of 20 uA, gate and input transmission gates, 16x16 um cap_cmim | 25 uA |
-| si_core     | memories A and B                                                        | 50 uA        |
+| si_core     | memories A and B, drawn in common centroid by `layout/si_core.py`       | 50 uA        |
 | si_mirror   | input gate on p1, unity NMOS mirror with regulated cascodes, 15 uA PMOS bias each side | 34 uA |
-| si_clockgen | overlapping main phases, early phases, matched drivers                  | 6 uA         |
+| si_clockgen | overlapping main phases, early phases, matched drivers, from its own gate cells (`si_clockgen_*.sp`) | 6 uA |
 
 The ports of `si_delay` are given in the following table.
 
@@ -44,24 +44,41 @@ The ports of `si_delay` are given in the following table.
 
 The figures below come from one run of `signoff run signoff/si_delay.toml`
 (the `make check` target) on the schematic, with junction areas and
-estimated wire loads and no layout. The clocked noise figure is an estimate
-from `.noise`, because ngspice has no periodic noise analysis. The table
-gives the typical corner, where every row of the specification built so far
-is met. The other corners are open and listed in `signoff/pending` with
-their figures.
+estimated wire loads. The clocked noise figure is an estimate from
+`.noise`, because ngspice has no periodic noise analysis. The table gives
+the typical corner and the worst of the five corners. Every row missed at
+some corner stands in `signoff/pending` with its figures, and the reasons
+and the route that is to close them are in `doc/operating_window.rst`.
 
-| Row              | Limit             | tt, schematic | Bench                     |
-|------------------|-------------------|---------------|---------------------------|
-| function_tt      | at most 500 nA    | 64 nA         | pattern                   |
-| gain_error       | within 2%         | -0.68% (+10 uA step), -0.55% (-10 uA step) | step |
-| thd              | at most -45 dBc   | -57.2 dBc     | thd                       |
-| thd_stretch      | at most -55 dBc   | -57.2 dBc     | thd                       |
-| pedestal         | at most 200 nA    | 0.04 nA       | zero                      |
-| offset_sigma     | at most 200 nA    | 194 nA (30 samples) | zero                |
-| power            | at most 300 uW    | 149.5 uW      | zero                      |
-| noise            | at most 50 nA     | 48.0 nA (estimate) | noise                |
-| loop_stability   | at least 45 deg   | 70.6 deg      | loop                      |
-| model_agreement  | at most 0.2 pp    | not built     | model                     |
+| Row              | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
+|------------------|-------------------|---------------|-----------------------------|---------|
+| function_tt      | at most 500 nA    | 65 nA         | (tt only)                   | pattern |
+| function         | at most 500 nA    | 65 nA         | 767 nA, ss_cold             | pattern |
+| gain_error       | within 2%         | -0.69%, -0.56% | -5.15%, fs_hot             | step    |
+| thd              | at most -45 dBc   | -57.5 dBc     | -35.3 dBc, ss_cold          | thd     |
+| thd_stretch      | at most -55 dBc   | -57.5 dBc     | (tt only)                   | thd     |
+| pedestal         | at most 200 nA    | 0.17 nA       | 80 nA, ss_cold              | zero    |
+| offset_sigma     | at most 200 nA    | 194 nA (30 samples) | (tt only)             | zero    |
+| power            | at most 300 uW    | 149.5 uW      | (tt only)                   | zero    |
+| noise            | at most 50 nA     | 54.9 nA (estimate) | (tt only)              | noise   |
+| loop_stability   | at least 45 deg   | 70.6 deg      | 51.1 deg, ss_cold           | loop    |
+| model_agreement  | at most 0.2 pp    | not built     | (tt only)                   | model   |
+
+The memories A and B (si_core) are drawn by `layout/si_core.py` and signed
+off in their own configuration, `signoff/si_core.toml`, with zero DRC
+errors, an LVS match and the extracted netlist at tt, ss_cold and ff_hot.
+The following table gives its figures, from `signoff run` of that
+configuration. The whole-cell benches still simulate the schematic
+si_core, because the extracted cell leaves the offset row no margin
+(`signoff/pending`, extracted_cell).
+
+| Row                  | Limit            | tt, extracted | ss_cold, extracted | ff_hot, extracted |
+|----------------------|------------------|---------------|--------------------|-------------------|
+| core_transfer_error  | within 2%        | -0.39%        | -0.07%             | -0.91%            |
+| core_pedestal        | at most 200 nA   | 3.8 nA        | 73.2 nA            | 21.2 nA           |
+| si_core area         |                  | 48.4 x 58.6 um (2831 um2) |        |                   |
+
+![si_core layout](doc/si_core_layout.png)
 
 ## 2. Use
 
@@ -70,9 +87,10 @@ typical corner, printing its figures:
 
     make run
 
-The tests, which `.ci/run` calls, are the measurement tests and then
-`signoff run` on every configuration in `signoff/`, ending with the pending
-list:
+The tests, which `.ci/run` calls, are the measurement tests, the layout of
+si_core with its own rule checks (LU.b tie distance and wide-metal spacing,
+`sicell.rules`), and `signoff run` on every configuration in `signoff/`,
+ending with the pending list:
 
     make check
 
@@ -81,20 +99,30 @@ design machine. Its last line is its verdict, and only SIGNOFF PASS is
 signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF
 OPEN.
 
-Other targets: `make window` maps the gate switch against the memory gate
-level at the five corners and at fs, -40 C, 1.08 V, and `make relation`
-derives the compensated switch line at tt (`make relation-corners` at every
-corner). Both record their output in `doc/runs/`.
+Other targets, each recording its output in `doc/runs/`:
+
+| Target                  | What it runs                                                        |
+|-------------------------|---------------------------------------------------------------------|
+| `make window`           | voltage stack and gate switch map at the five corners and two crossings |
+| `make relation`         | compensated switch width relation at tt                             |
+| `make relation-corners` | the relation at every corner                                        |
+| `make noise-record`     | noise estimate at tt, and on a copy without the hold capacitor      |
+| `make crossings`        | each block's shortest bench at five crossings of the ranges         |
+| `make layout`           | `build/gds/si_core.gds` and the LVS netlists                        |
+| `make layout-png`       | `doc/si_core_layout.png`                                            |
+| `make plots`            | `doc/relation.png` and `doc/switch_map.png` from the records        |
 
 ## 3. Requirements
 
-ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, GNU make
-and Python 3 with the packages in `requirements.txt` (NumPy, Matplotlib,
-pytest), which `make setup` installs into `build/venv`.
+ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff` (which runs
+KLayout, Magic and Netgen for the drawn block), GNU make and Python 3 with
+the packages in `requirements.txt` (NumPy, Matplotlib, pytest, the klayout
+module and gdstk), which `make setup` installs into `build/venv`.
 
 ## 4. Documents
 
-The design review and its cover are in `doc/design_review.rst`, the design
-failures met and their fixes in `doc/design_notes.rst`, and the switch map,
-width relation and the decision on a boosted early phase in
-`doc/operating_window.rst`.
+The voltage stack of each corner, the choice of memory route and its
+review, the switch map, the width relation over the corners and the offset
+split are in `doc/operating_window.rst`. The design review and the test or
+run that covers each finding are in `doc/design_review.rst`, and the design
+failures met and their fixes in `doc/design_notes.rst`.

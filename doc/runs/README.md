@@ -1,8 +1,22 @@
 # Recorded runs
 
-The files here are written by `make window` (window_CORNER.txt,
-switch_map_CORNER.csv) and `make relation` (relation_tt.txt,
-relation_tt.csv), each from `signoff sim` on the schematic, and are
-committed as those targets left them. `make plots` draws
-`doc/switch_map.png` and `doc/relation.png` from them. fs_cold stands for
-the fs process at -40 C and 1.08 V.
+The files here are written by make targets, each from `signoff sim` on
+the schematic (with si_core extracted where a whole-cell bench runs), and
+are committed as those targets left them, failures included. `make plots`
+draws `doc/switch_map.png` and `doc/relation.png` from them.
+
+| Target                  | Files                                          |
+|-------------------------|------------------------------------------------|
+| `make window`           | window_CORNER.txt, switch_map_CORNER.csv       |
+| `make relation`         | relation_tt.txt, relation_tt.csv               |
+| `make relation-corners` | relation_CORNER.txt, relation_CORNER.csv       |
+| `make noise-record`     | noise_tt.txt, noise_no_hold_capacitor_tt.txt   |
+| `make crossings`        | crossings_CROSSING.txt                         |
+
+fs_cold stands for the fs process at -40 C and 1.08 V, and ff_cold for the
+ff process at -40 C and 1.32 V. The crossings are defined in
+`bench/crossings.toml`: ss at -40 C and 1.32 V (ss_cold_high), ff at 125 C
+and 1.08 V (ff_hot_low), ff at -40 C and 1.32 V (ff_cold_high), ss devices
+with bcs passives at -40 C and 1.08 V (ss_bcs_cold), and ff devices with
+wcs passives at 125 C and 1.32 V (ff_wcs_hot). A relation file without its
+CSV records a search that did not converge at that corner.
