@@ -15,7 +15,7 @@ JOBS    ?= $(shell nproc)
 RECORD  := doc/runs
 LAYOUT  := build/gds/si_core.gds
 
-.PHONY: setup run check test signoff layout layout-png rules window relation relation-corners noise-record crossings plots clean
+.PHONY: setup run check test signoff layout layout-png rules window relation relation-corners noise-record wide-load crossings plots clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -115,6 +115,13 @@ noise-record: setup
 	-cd build/no_hold_capacitor && signoff sim $(CONFIG) noise --corner tt > $(CURDIR)/$(RECORD)/noise_no_hold_capacitor_tt.txt
 	grep -q "noise_na=" $(RECORD)/noise_tt.txt
 	grep -q "noise_na=" $(RECORD)/noise_no_hold_capacitor_tt.txt
+
+# Zero input with the load's gate switch at twice its width: the samples
+# must not see the load's switch charge, so the pedestal hardly moves
+wide-load: setup
+	mkdir -p $(RECORD)
+	signoff sim $(CONFIG) zero --corner tt --samples 0 > $(RECORD)/wide_load_tt.txt
+	signoff sim $(CONFIG) zero --corner tt --samples 0 --at load_scale=2 >> $(RECORD)/wide_load_tt.txt
 
 # Each block's shortest bench once at the crossings of the ranges. A
 # missed row is recorded, not fatal, and a bench that cannot run is.

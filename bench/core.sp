@@ -8,14 +8,13 @@ si_core transfer testbench
 VDD    vdd   0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Bias: diode replicas of J and of the cascode gate, buffered ideally
+* Bias: the cell's own bias block from a 10 uA reference
 * ------------------------------------------------------------------------------
-IBP    jref  0    20u
-XBP    jref  jref vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-EBP    vbp   0    jref 0 1
-ICP    cref  0    10u
-XCP    cref  cref vdd vdd sg13_lv_pmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-ECP    vcp   0    cref 0 1
+.include ip/si_bias.sp
+VREF   vref  0    {vdd}
+IREF   vref  iref 10u
+RREF   vref  iref 10meg
+XBIAS  vdd   0    iref vbp vcp si_bias
 
 * ------------------------------------------------------------------------------
 * Clocks: 20 MHz, 0.2 ns edges, main phases overlapping by 0.4 ns

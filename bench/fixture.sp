@@ -42,7 +42,10 @@ VMOUT  iout  lin   0
 * load: a third memory sampling on p1, with its own bias and clocks
 XLBIAS vddl 0 irefl vbpl vcpl si_bias
 XLCLK  vddl 0 clk l1 l1b l1e l1eb l2 l2b l2e l2eb si_clockgen
-XLOAD  vddl 0 lin ld lg lg l1 l1b l1e l1eb vbpl vcpl si_memory
+* load_scale widens the load's gate switch for the check that the samples
+* do not see the load's switch charge; it stays 1 in every row
+.param load_scale=1
+XLOAD  vddl 0 lin ld lg lg l1 l1b l1e l1eb vbpl vcpl si_memory wn={0.6u*load_scale} wp={0.77u*load_scale}
 
 * the next stage holds the load's drain during p2
 SNEXT  ld    next  l2 0 next_switch

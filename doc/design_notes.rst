@@ -126,9 +126,10 @@ gate now has its own file and is listed as a cell.
 =======================================================
 
 In ``make relation-corners`` the search at ss_cold stopped between PMOS
-widths of 0.506 and 0.513 um, and at sf_cold between 0.291 and 0.292 um,
-without reaching the 0.5 nA tolerance in ten steps (run with the clock
-generator of note 14). At ss_cold the gate level lies in the switch's dead zone (section 3
+widths of 0.399 and 0.512 um without reaching the 0.5 nA tolerance in ten
+steps. At sf_cold it converged in the recorded run, with a residual of
+53 nm against 2 to 10 nm elsewhere, but had stopped the same way in an
+earlier run made while the wire loads were out of si_memory. At ss_cold the gate level lies in the switch's dead zone (section 3
 of the operating window record). The record keeps the failure, and the
 line is derived again once the boosted gate switch is built.
 

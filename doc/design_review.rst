@@ -66,8 +66,8 @@ fix is decided but the circuit does not carry it yet.
      - serious
      - A sample is the mean pin current over the 1 ns that ends 0.5 ns
        before the early phase begins to fall.
-     - sicell.samples and its tests. The run with the load's switches
-       doubled is not built yet and is listed in signoff/pending.
+     - sicell.samples and its tests. make wide-load: at tt the pedestal
+       moves from 0.17 to 0.21 nA with the load's gate switch doubled.
    * - R6
      - At ss_cold neither channel of a mid-rail gate switch conducts.
      - serious

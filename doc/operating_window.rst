@@ -204,9 +204,9 @@ For each NMOS width from 0.15 to 2 um, the relation bench finds by regula
 falsi the PMOS width that zeroes the pedestal of one memory at zero input.
 The memory samples on p1e from the clock generator and then holds against a
 source at its own sampling level. The run ``make relation`` at tt gave the
-following line, with a largest residual of 3 nm.
+following line, with a largest residual of 2 nm.
 
-    Wp = 1.267 Wn + 0.0045 um        (tt, schematic)
+    Wp = 1.266 Wn + 0.0046 um        (tt, schematic)
 
 The published line for the 0.25 um process, Wp = 0.97 Wn + 6.4 um, does not
 carry over. Its large offset belongs to that process, while on sg13_lv the
@@ -221,20 +221,22 @@ The run ``make relation-corners`` gives the line at each corner, and
 =========  ======  ===============  =========================
 Corner     Slope   Offset           Residual
 =========  ======  ===============  =========================
-tt         1.267   +0.005 um        0.002 um
-ff_hot     1.438   -0.052 um        0.005 um
-fs_hot     1.485   -0.055 um        0.010 um
+tt         1.266   +0.005 um        0.002 um
 ss_cold    none                     search did not converge
-sf_cold    none                     search did not converge
+ff_hot     1.437   -0.053 um        0.005 um
+sf_cold    1.090   +0.084 um        0.053 um
+fs_hot     1.482   -0.055 um        0.010 um
 =========  ======  ===============  =========================
 
 The slope rises by 17% from tt to the hot corners. There the sampling
 level is 0.50 to 0.52 V against 0.58 V at tt (same records), so the NMOS
 half has more overdrive and the PMOS half less, and a wider PMOS is needed
-for the same NMOS. At ss_cold and sf_cold the gate level lies in the dead zone of
-section 3 and the search stops without a zero inside its tolerance (note
-12 of the design notes). The line is derived again with the boosted gate
-switch of the chosen route.
+for the same NMOS. At sf_cold the slope falls to 1.09, with a residual of
+53 nm that shows the points off a straight line, and at ss_cold the search
+stops without a zero inside its tolerance. At both cold corners the gate
+level lies in the dead zone of section 3 (note 12 of the design notes).
+The line is derived again with the boosted gate switch of the chosen
+route.
 
 5. Offset split
 ===============

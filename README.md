@@ -74,8 +74,8 @@ si_core, because the extracted cell leaves the offset row no margin
 
 | Row                  | Limit            | tt, extracted | ss_cold, extracted | ff_hot, extracted |
 |----------------------|------------------|---------------|--------------------|-------------------|
-| core_transfer_error  | within 2%        | -0.39%        | -0.07%             | -0.91%            |
-| core_pedestal        | at most 200 nA   | 3.8 nA        | 73.2 nA            | 21.2 nA           |
+| core_transfer_error  | within 2%        | -0.36%        | +1.19%             | -1.06%            |
+| core_pedestal        | at most 200 nA   | 2.4 nA        | 27.3 nA            | 24.6 nA           |
 | si_core area         |                  | 48.4 x 58.6 um (2831 um2) |        |                   |
 
 ![si_core layout](doc/si_core_layout.png)
@@ -107,6 +107,7 @@ Other targets, each recording its output in `doc/runs/`:
 | `make relation`         | compensated switch width relation at tt                             |
 | `make relation-corners` | the relation at every corner                                        |
 | `make noise-record`     | noise estimate at tt, and on a copy without the hold capacitor      |
+| `make wide-load`        | zero input with the load's gate switch at twice its width           |
 | `make crossings`        | each block's shortest bench at five crossings of the ranges         |
 | `make layout`           | `build/gds/si_core.gds` and the LVS netlists                        |
 | `make layout-png`       | `doc/si_core_layout.png`                                            |

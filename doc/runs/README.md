@@ -11,6 +11,7 @@ draws `doc/switch_map.png` and `doc/relation.png` from them.
 | `make relation`         | relation_tt.txt, relation_tt.csv               |
 | `make relation-corners` | relation_CORNER.txt, relation_CORNER.csv       |
 | `make noise-record`     | noise_tt.txt, noise_no_hold_capacitor_tt.txt   |
+| `make wide-load`        | wide_load_tt.txt                               |
 | `make crossings`        | crossings_CROSSING.txt                         |
 
 fs_cold stands for the fs process at -40 C and 1.08 V, and ff_cold for the
