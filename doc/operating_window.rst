@@ -181,10 +181,45 @@ and the gate switch so that the drain can sit high enough for the memory
 device, a cascoded stage and load of 40 dB or more, the receiving stage
 sensing the holding drain directly, the stage kept from drawing current
 while its memory holds, no series resistor, gm at 10 uA of 110 uS or more,
-and a boost regulated against a switch replica and clamped at 1.5 V. That
-stack goes to the same review before the circuits change, and until then
-the first cut stays in place and its missed rows stay in
-``signoff/pending``.
+and a boost regulated against a switch replica and clamped at 1.5 V.
+Section 2.6 gives the device figures that this stack must meet and the
+point still open. That stack goes to the same review before the circuits
+change, and until then the first cut stays in place and its missed rows
+stay in ``signoff/pending``.
+
+2.6 Constraints for the revised stack
+-------------------------------------
+
+Plain ngspice runs of single devices at the five corners and the two
+crossings (trial runs, not kept in the project) give the figures that the
+revised stack must meet. They are listed in the following table for a
+1/0.5 um memory device with an 8/0.5 um NMOS cascode at 30 uA, whose drain
+needs both saturation voltages plus 0.1 V, and for a 16/0.13 um NMOS input
+gate.
+
+===============  ===========  ====================  ====================
+Corner           Drain need   Input gate, plain     Input gate, 1.45 V
+                 at 30 uA     at 0.45 / 0.55 V      at 0.45 / 0.65 V
+===============  ===========  ====================  ====================
+tt               0.52 V       0.11 / 0.21 kohm      0.05 / 0.10 kohm
+ss_cold          0.45 V       0.43 / 3.0 kohm       0.06 / 0.13 kohm
+ff_hot           0.63 V       0.07 / 0.10 kohm      0.06 / 0.09 kohm
+sf_cold          0.45 V       0.34 / 1.7 kohm       0.05 / 0.12 kohm
+fs_hot           0.63 V       0.08 / 0.10 kohm      0.06 / 0.10 kohm
+fs cold          0.45 V       0.22 / 0.70 kohm      0.05 / 0.09 kohm
+ff cold          0.45 V       0.06 / 0.09 kohm      0.05 / 0.09 kohm
+===============  ===========  ====================  ====================
+
+A drain level that follows the stack's own need, 0.45 V when cold and
+0.63 V when hot, keeps the input gates unboosted and under 0.5 kohm, and
+leaves J 0.24 V or more. The memory gate meanwhile falls from about 0.65 V
+(ss_cold, 30 uA) to about 0.38 V (ff_hot, 10 uA), and the regulating stage
+must sit 0.1 V or more above the drain and leave its load about 0.15 V
+under the supply. The level shift between the stage and the gate switch
+must therefore be at most about 0.28 V at ss_cold and at least about
+0.35 V at ff_hot, so it must grow with temperature, which a source
+follower does the wrong way round, since its Vgs falls with temperature.
+That is the open point for the next round on paper.
 
 3. Gate switch map
 ==================
