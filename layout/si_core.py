@@ -455,6 +455,8 @@ kit_cells = {cell.name: cell for cell in gdstk.read_gds(str(devices), unit=1e-6)
              if cell.name not in ("si_core_devices", "$$$CONTEXT_INFO$$$")}
 library.add(*kit_cells.values())
 for index, trans in placed:
+    if trans.rot not in {db.DTrans(code).rot for code in (db.DTrans.R0, db.DTrans.M90)}:
+        raise SystemExit(f"unit placed with {trans}, which the reference below does not carry")
     mirrored = trans.is_mirror()
     top.add(gdstk.Reference(kit_cells[layout.cell_name(index)], (trans.disp.x, trans.disp.y),
                             rotation=math.pi if mirrored else 0.0, x_reflection=mirrored))
