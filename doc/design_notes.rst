@@ -133,13 +133,14 @@ earlier run made while the wire loads were out of si_memory. At ss_cold the gate
 of the operating window record). The record keeps the failure, and the
 line is derived again once the boosted gate switch is built.
 
-13. Attempts at closing the cold corners
-========================================
+13. Attempts at closing the corners
+===================================
 
 Function, gain error and THD miss at ss_cold and at the crossings at
-1.08 V and -40 C. Three attempts are recorded, the first in the first cut
-and the others as trial stacks in plain ngspice (section 2 of the
-operating window record).
+1.08 V and -40 C, and gain error at the hot corners. Four attempts are
+recorded, the first in the first cut and the others as trial stacks in
+plain ngspice (section 2 of the operating window record), each read by a
+reviewer outside the design.
 
 1. Cascoded memory, no boost (first cut): gate switch 101 kohm and J
    margin -0.050 V at ss_cold (``make window``), pattern error 773 nA.
@@ -148,10 +149,33 @@ operating window record).
    switch reaches 12 to 177 kohm over the gate range at ss_cold.
 3. As 2 with the NMOS half at 1.45 V: gate switch 4 to 17 kohm at every
    corner and crossing, but the memory device lacks 0.09 V of saturation
-   at 30 uA and the regulating stage 0.02 V at 10 uA at ff_hot.
+   at 30 uA and the regulating stage 0.02 V at 10 uA at ff_hot, and its
+   holding conductance is 18 to 69 uS (design review R16 to R20).
+4. Folded regulated-gate stack with a cascoded memory and a bootstrapped
+   NMOS half: every device saturated at the seven corners and crossings,
+   but a 10 uA step through A, B and the mirror gave 3.7 uA at tt, the
+   loop margin with real loads was 33 to 47 degrees, and the noise at tt
+   70 to 77 nA (design review R21 to R29).
 
-The regulated-gate memory is the chosen route. The rows stay in
-``signoff/pending`` with their figures until it is built.
+The rows below stay in ``signoff/pending`` with the first cut's figures.
+Each was missed in the attempts named beside it.
+
+=======================  ===============================================
+Row                      Attempts
+=======================  ===============================================
+function, thd            1 to 4 above
+gain_error               1 to 4 above, the hot corners in 1, 3 and 4
+noise                    note 2, note 9, and the stacks of R20 and R27
+window_switch            1 to 3 above, and the bootstrap of attempt 4,
+                         which is not built
+window_conductance       note 8
+window_gm                first cut, attempt 3 (75 uS), attempt 4
+                         (107 uS)
+window_saturation        1, 3 and 4 above
+window_input_drop        first cut, R24 and R25 of attempt 4
+window_mirror_level      first cut, attempts 2 and 4
+mirror_settling          note 15, and R26 of attempt 4
+=======================  ===============================================
 
 14. Clock overlap short at fast and cold
 ========================================
@@ -182,9 +206,14 @@ mirror bench at tt on a copy of the project (not kept). An 11.6 um2 pair
 with four source units a side (20 uA) gives 177 nA by hand calculation and
 an input time constant of 3.1 ns. An 18.8 um2 pair gives 142 nA with four
 units a side but 4.3 ns, and 4.1 ns with five units, and a 14.7 um2 pair
-with five units gives 3.5 ns, all against the 3 ns of the mirror row. The first-cut mirror cannot buy
-offset margin without losing its speed, which is the reason its pair
-moves into the regulating mirror of the chosen route.
+with five units gives 3.5 ns, all against the 3 ns of the mirror row. A fourth sizing took a longer 3/4 um pair,
+which gives 151 nA by hand calculation with three units a side. Its time
+constant is 3.75 ns at tt and 6.6 ns at ff_hot (``signoff sim`` mirror and
+step, with the pair changed for the runs and then put back),
+and the step bench's gain error goes from -0.69% to -1.01% at tt and from
+-4.79% to -10.8% at ff_hot. The first-cut mirror cannot buy offset margin
+without losing its speed, and a regulating stage in front of a larger pair
+did not help either (design review R26), so the pair stays at 2.5/3 um.
 
 Until then the whole-cell benches keep the schematic si_core, with its
 estimated wire loads, and the drawn si_core is signed off in its own

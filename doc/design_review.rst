@@ -17,8 +17,9 @@ or run that covers it. Findings R1 to R10 come from that review. C1 and C2
 came from a second reading of the plan. D1 to D3 are changes to the plan
 that the first cut of the circuit forced, and section 3 states why.
 Findings R11 to R15 come from a review of the first cut and its changes,
-and R16 onwards from a review of the regulated-gate memory chosen in
-section 2 of the operating window record. A status of open means that the
+R16 to R20 from a review of the regulated-gate memory chosen in section 2
+of the operating window record, and R21 onwards from a review of its
+folded stack (section 2.7 of that record). A status of open means that the
 fix is decided but the circuit does not carry it yet.
 
 .. list-table:: Findings and their cover
@@ -178,8 +179,8 @@ fix is decided but the circuit does not carry it yet.
        which the kit characterizes its lv cells.
      - serious
      - A boost of fixed absolute level derived from iref, about 1.45 V,
-       and an own row on the peak |Vgs|, |Vgd| and |Vds| of every boosted
-       device at ff, -40 C, 1.32 V.
+       and an own row on the peak magnitude of Vgs, Vgd and Vds of every
+       boosted device at ff, -40 C, 1.32 V.
      - Open, the boost is not built.
    * - R15
      - The mirror's noise was integrated to 10 MHz only, while the load
@@ -255,6 +256,94 @@ fix is decided but the circuit does not carry it yet.
        the estimate.
      - Open. noise bench with the stage and its load in each memory's
        .noise.
+   * - R21
+     - Every sampling phase starts outside the loop's linear range. The
+       gate-switch node rests at ground, so closing the switch pulls the
+       gate down 24 to 27 mV, and the fold slews the 0.35 pF gate at no
+       more than 4 uA. A full-scale jump takes 8.6 to 11.3 ns of a 23.4 ns
+       phase, and the drain swings 0.19 to 1.25 V meanwhile. A alone
+       returns 24.7 uA for a 10 uA step at tt, and A, B and the mirror in
+       cascade give 3.7 uA.
+     - serious
+     - Keep the gate-switch node and the fold at their sampling levels
+       while holding, size the fold for full-scale travel in a fraction of
+       the phase, and bound the drain swing. A large-signal step bench in
+       both signs at every corner.
+     - Open. Trial transients of A, B and the mirror outside the project.
+   * - R22
+     - With the real drain load (input gate, the 50 fF source, junction
+       areas) the loop margin is 33 to 38 degrees at +10 uA and 40 to 47
+       degrees at zero input at every corner. The drain pole sits at the
+       crossover.
+     - serious
+     - More common-gate current or less drain capacitance. The loop bench
+       carries the input gate and source at three signal levels.
+     - Open. Trial loop runs outside the project.
+   * - R23
+     - A's stage is off while A holds, so A draws its 4 uA from B's drain
+       and B spans 6 to 26 uA. At +10 uA its gm is 76 uS at the hot
+       corners and its cascode margin 0.01 V, which leaves 0.7% after
+       23 ns.
+     - serious
+     - J of 20 uA, or the window checked over B's true range.
+     - Open. Trial operating points outside the project.
+   * - R24
+     - The input-gate drop still reaches the holding conductance of 0.9 to
+       2.2 uS. A plain 16/0.13 um NMOS gate at ss_cold has 2.3 kohm at
+       0.54 V and 4.1 kohm at 0.56 V, which loses 0.35 to 0.64% per
+       transfer against 0.3% for three.
+     - serious
+     - The receiving stage senses the holding drain directly, or the
+       input gates are boosted.
+     - Open. Trial runs outside the project.
+   * - R25
+     - No fixed drain level works. With B at 6 uA the hot cascode needs
+       0.59 V, while at ss_cold the input gate is 8.2 kohm at 0.58 V. A
+       level from iref and an rppd resistor moves by 10% with the sheet
+       corner, and the locked corners pair the adverse sheet corner with
+       each end.
+     - serious
+     - A level from a replica of the memory and cascode at the top
+       current, together with the fix of R24.
+     - Open. Trial runs outside the project.
+   * - R26
+     - A 15 um2 mirror pair behind the same stage misses 3 ns. At the first
+       cut's gm/I, 2 Cgg/gm at 5 uA is 6.0 ns at ff_hot, and a 4 uA fold
+       needs 10.6 ns to slew the pair's gate from 15 to 5 uA. A -10 uA
+       sample reads 8% low at tt and 25 to 32% high at the hot corners.
+     - serious
+     - Size the pair for the time constant first, and give the mirror's
+       stage a matching slew current.
+     - Open. Trial runs outside the project.
+   * - R27
+     - The sampled noise at tt misses 50 nA with no route to meet it. One
+       memory gives 248 uV at its gate to 1 GHz, 48.5 nA through its gm,
+       because J, the fold source, the sink and the common-gate device
+       each add their noise one for one. The total is 70 to 77 nA.
+     - serious
+     - None found. Each memory would need about 25 nA, and a hold
+       capacitor large enough for that settles in 12 ns at ff_hot and
+       10 uA.
+     - Open. Trial .noise runs outside the project.
+   * - R28
+     - The fold current flows while a memory samples and not while it
+       holds, so its mismatch does not cancel inside the memory. The fold
+       source and sink give 113 nA per memory by hand calculation, and the
+       cell's offset comes to about 240 nA against 200 nA.
+     - serious
+     - Larger and longer fold devices, or a fold current that stays on
+       and is not counted in the hold.
+     - Open. Hand calculation from the kit's mismatch parameters.
+   * - R29
+     - The bootstrapped gate sits at the gate-switch node plus the supply,
+       1.87 V statically and 1.94 V in a transient at ff, -40 C, 1.32 V.
+       A discharge device with no cascode sees that across drain and
+       source, above 1.65 V.
+     - moderate
+     - A cascode device with its gate on the supply in the discharge path,
+       and a stress row at ff, -40 C, 1.32 V.
+     - Open. Trial transients outside the project, with an ideal
+       bootstrap.
 
 2. Checked and found sound
 ==========================
@@ -272,6 +361,16 @@ the loop margin without a series resistor (63 to 81 degrees); start-up of
 the memory loop from a 5 ns supply ramp at ss_cold and ff_hot; an offset
 near 140 nA; J's headroom (+0.40 to +0.65 V); and power near 180 uW.
 These come from its own trial runs, not from the project's benches.
+
+The review of the folded stack found sound: its operating points at the
+seven corners and crossings, J's headroom (0.27 to 0.52 V), a holding
+drain that the stage no longer draws from once its fold node has drained,
+no forward-biased junction in any transient, a signal-dependent charge of
+the bootstrapped 0.15/0.13 um NMOS near 0.34%, power near 210 uW, and
+8 s of CPU for 17 periods of A, B and the mirror. It did not check the
+bootstrap as a circuit, the clock generator with the new loads, the bias
+block, the load memory, THD, the whole cell at every corner, extraction,
+offset by Monte Carlo, or held-gate leakage at ff_hot.
 
 3. Changes to the plan
 ======================

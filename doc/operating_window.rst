@@ -221,6 +221,106 @@ must therefore be at most about 0.28 V at ss_cold and at least about
 follower does the wrong way round, since its Vgs falls with temperature.
 That is the open point for the next round on paper.
 
+2.7 Folded regulated-gate stack
+-------------------------------
+
+The open point of section 2.6 is closed by folding the regulating stage
+instead of shifting its level. The common-gate NMOS senses the drain at its
+source as before, but its drain current is folded through a PMOS
+common-gate device into an NMOS sink, and that node drives the gate switch.
+The gate level is then free of the drain level, and can sit above or below
+it. The memory device keeps an NMOS cascode, so its holding conductance
+drops out, and J needs no cascode because the drain no longer moves.
+
+The trial stack uses a 1.2/0.2 um memory, a 12/0.3 um cascode, J of 16 uA
+in one 6/2 um PMOS, a 4/0.5 um common-gate NMOS at 4 uA, an 8/1 um PMOS
+source of 8 uA on the fold, an 8/0.5 um PMOS common-gate device and a
+2/2 um NMOS sink of 4 uA. The drain is held at 0.54 V, the memory device's
+drain at 0.33 V, and the fold at 0.85 V. Its biases came from ideal
+references in these trial runs. The following table gives the levels and
+the smallest saturation margin of each device over an input of -10 to
++10 uA, with the gate switch closed.
+
+===============  =====  =========  ======  ======  ======  ======  ======
+Corner           Drain  Gate       Memory  Cascode J       Fold    Gm at
+                        range      device                  source  10 uA
+===============  =====  =========  ======  ======  ======  ======  ======
+tt               0.54   0.48-0.59  +0.095  +0.071  +0.353  +0.174  127 uS
+ss_cold          0.54   0.57-0.67  +0.120  +0.102  +0.275  +0.079  139 uS
+ff_hot           0.55   0.37-0.50  +0.055  +0.028  +0.419  +0.260  109 uS
+sf_cold          0.54   0.54-0.64  +0.119  +0.100  +0.276  +0.081  139 uS
+fs_hot           0.54   0.39-0.52  +0.053  +0.030  +0.412  +0.256  107 uS
+fs cold          0.54   0.48-0.58  +0.121  +0.098  +0.273  +0.081  139 uS
+ff cold          0.54   0.46-0.55  +0.120  +0.095  +0.517  +0.323  146 uS
+===============  =====  =========  ======  ======  ======  ======  ======
+
+The sampling loop, broken at the memory gate and measured by double
+injection, crosses over at 44 to 112 MHz with 50 to 68 degrees of margin
+at every corner and crossing, and its gain at low frequency is 38 to 46
+dB. The drain and fold nodes are the two poles above the crossover. The
+cascode margin at 10 uA at the hot corners is 0.03 V, short of 50 mV by
+0.02 V, which a drain level of 0.56 V covers.
+
+The gate range of 0.37 to 0.67 V lies in the dead zone of an unboosted
+transmission gate at the cold corners (section 3), so the NMOS half is
+bootstrapped. During sampling a capacitor charged to the supply sits
+between its gate and the gate-switch node, so its gate-source voltage is
+held near the supply and its channel charge does not follow the signal.
+The boosted gate reaches the gate level plus the supply, up to 1.93 V at
+ff, -40 C, 1.32 V, so the device that discharges it has a cascode with its
+gate on the supply, and the two PMOS on the top plate sit in an n-well
+that follows it. A trial bootstrap of nine devices held every pair of
+terminals to 1.45 V or less at the seven corners and crossings, with a
+gate-source voltage of 0.96 times the supply while on. The NMOS
+stays at minimum width, and the PMOS half stays on the plain early phase
+as the compensating half.
+
+The common-gate NMOS carries 4 uA into the drain while its memory samples.
+If it kept conducting while the memory holds, its current would follow the
+small difference between the two memories' drain levels, about 50 uA/V
+times a few mV of mismatch, and that would reach the output in full. The
+fold source is therefore switched off on the holding phase, so the stage
+draws nothing from a holding drain, and the 4 uA becomes a constant term
+that cancels between A and B up to the mismatch of the two fold sources.
+The gate-switch node then rests at ground and is recharged through the
+loop at the start of each sampling phase.
+
+The output mirror takes the same regulating stage on its input node, with
+no switch, so that B's drain sees the memories' drain level in both phases
+and the mirror input no longer follows its current (design review R11).
+
+Two figures of this trial miss. The gate-referred noise of one memory in
+its sampling phase is 249 uV to 1 GHz at tt, about 50 nA through its gm,
+because J, the fold source and the sink all add to the memory current,
+against 33 nA for a first-cut memory. The input gate at a 0.54 V drain
+is 3 kohm for a plain 16/0.13 um NMOS at ss_cold (section 2.6). These
+trial runs are not kept in the project.
+
+2.8 Review of the folded stack
+------------------------------
+
+The folded stack went to the same review, whose findings are R21 to R29 in
+the design review record. Its runs added what the trial left out, junction
+areas, wire loads, the input gate and the bench's source, and broke the
+stack in four ways that no sizing in reach mends. The loop does not settle
+within a phase, because the gate-switch node rests at ground and the fold
+slews the gate at 4 uA, so a 10 uA step through A, B and the mirror came
+out as 3.7 uA at tt (R21). With the real drain load the loop margin falls
+to 33 to 47 degrees (R22). The noise at tt is 70 to 77 nA, since J, the
+fold source, the sink and the common-gate device each add their noise to
+the memory current one for one, and no hold capacitance that still settles
+brings a memory to the 25 nA it would need (R27). The fold current does
+not cancel inside a memory and adds about 160 nA of offset (R28). The
+input gate drop and the fixed drain level also return (R24, R25).
+
+In the regulated-gate route every current source on the drain adds its
+noise to the stored current, so its noise came out above the first cut's
+54.9 nA in both stacks tried (R20, R27), while the cascoded memory fails
+on its gate spread (section 2.1). No stack tried closes the 1.08 V corners
+within the noise limit. The first cut stays in
+place, its missed rows stay in ``signoff/pending`` with their best figures,
+and the attempts are listed in note 13 of the design notes.
+
 3. Gate switch map
 ==================
 
