@@ -201,19 +201,20 @@ calculation of section 5 of the operating window record gives 195 nA, so
 the cell has no margin and the 30-sample figure falls either side of the
 limit by chance.
 
-Three mirror sizings were tried against the 150 nA aim, each in the
-mirror bench at tt on a copy of the project (not kept). An 11.6 um2 pair
-with four source units a side (20 uA) gives 177 nA by hand calculation and
-an input time constant of 3.1 ns. An 18.8 um2 pair gives 142 nA with four
+Three mirror sizings were tried against the 150 nA aim, each in the mirror
+bench at tt on a copy of the project (not kept). An 11.6 um2 pair with
+four source units a side (20 uA) gives 177 nA by hand calculation and an
+input time constant of 3.1 ns. An 18.8 um2 pair gives 142 nA with four
 units a side but 4.3 ns, and 4.1 ns with five units, and a 14.7 um2 pair
-with five units gives 3.5 ns, all against the 3 ns of the mirror row. A fourth sizing took a longer 3/4 um pair,
-which gives 151 nA by hand calculation with three units a side. Its time
-constant is 3.75 ns at tt and 6.6 ns at ff_hot (``signoff sim`` mirror and
-step, with the pair changed for the runs and then put back),
-and the step bench's gain error goes from -0.69% to -1.01% at tt and from
--4.79% to -10.8% at ff_hot. The first-cut mirror cannot buy offset margin
-without losing its speed, and a regulating stage in front of a larger pair
-did not help either (design review R26), so the pair stays at 2.5/3 um.
+with five units gives 3.5 ns, all against the 3 ns of the mirror row. A
+fourth sizing took a longer 3/4 um pair, which gives 151 nA by hand
+calculation with three units a side. Its time constant is 3.75 ns at tt
+and 6.6 ns at ff_hot (``signoff sim`` mirror and step, with the pair
+changed for the runs and then put back), and the step bench's gain error
+goes from -0.69% to -1.01% at tt and from -4.79% to -10.8% at ff_hot. The
+first-cut mirror cannot buy offset margin without losing its speed, and a
+regulating stage in front of a larger pair did not help either (design
+review R26), so the pair stays at 2.5/3 um.
 
 Until then the whole-cell benches keep the schematic si_core, with its
 estimated wire loads, and the drawn si_core is signed off in its own
