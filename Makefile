@@ -15,7 +15,7 @@ JOBS    ?= $(shell nproc)
 RECORD  := doc/runs
 LAYOUT  := build/gds/si_core.gds
 
-.PHONY: setup run check test signoff layout layout-png rules window relation relation-corners noise-record wide-load crossings plots clean
+.PHONY: setup run check test model-test model-parameters model-linearity model-spectrum signoff layout layout-png rules window relation relation-corners noise-record wide-load crossings plots clean datasheet-plots
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -40,7 +40,7 @@ run: setup
 # ------------------------------------------------------------------------------
 # Tests, as run by CI
 # ------------------------------------------------------------------------------
-check: test rules signoff
+check: test model-test rules signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -53,6 +53,51 @@ signoff: setup layout
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+MODEL_BUILD := build/model
+MODEL_IDEAL := +a_gm_us=130 +a_c_ff=390 +a_ts_ns=1e4 +a_g_loss=0 +a_q_ped_na=0 +a_q_lin=0 +a_q_quad_per_ua=0 \
+               +b_gm_us=130 +b_c_ff=390 +b_ts_ns=1e4 +b_g_loss=0 +b_q_ped_na=0 +b_q_lin=0 +b_q_quad_per_ua=0 \
+               +m_gain=0 +m_off_na=0 +m_tau_rise_ns=3 +m_tau_fall_ns=3 +m_read_ns=1e4
+MODEL_RUN   := vvp -n $(MODEL_BUILD)/si_delay_run.vvp +in=$(MODEL_BUILD)/levels.txt
+
+# The run without +m_read_ns must fail, and on that plusarg rather than on a
+# missing file or a compile error
+model-test:
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -Wall -s si_delay_tb -o $(MODEL_BUILD)/si_delay_tb.vvp model/si_delay.sv model/si_delay_tb.sv
+	iverilog -g2012 -Wall -s si_delay_run -o $(MODEL_BUILD)/si_delay_run.vvp model/si_delay.sv model/si_delay_run.sv
+	vvp -n $(MODEL_BUILD)/si_delay_tb.vvp
+
+	printf '%s\n' 4 -2.5 10 -10 0.5 > $(MODEL_BUILD)/levels.txt
+	$(MODEL_RUN) $(MODEL_IDEAL) +out=$(MODEL_BUILD)/levels_out.txt | tee $(MODEL_BUILD)/levels.log
+	grep -qx 'samples = 5' $(MODEL_BUILD)/levels.log
+	test "$$(wc -l < $(MODEL_BUILD)/levels_out.txt)" -eq 5
+
+	if $(MODEL_RUN) $(filter-out +m_read_ns=%,$(MODEL_IDEAL)) +out=$(MODEL_BUILD)/missing_out.txt \
+	        > $(MODEL_BUILD)/missing.log 2>&1; then \
+	    echo "si_delay_run ran without +m_read_ns"; exit 1; \
+	fi
+	grep -q 'missing +m_read_ns' $(MODEL_BUILD)/missing.log
+
+# Long records on the model, with parameters from the model bench at tt. The
+# transistor cell is run once beside each for one point of comparison.
+MODEL_PARAMETERS := build/signoff/si_delay.sim.model/spec/model/tt/model_parameters.txt
+
+model-parameters: setup model-test
+	mkdir -p $(RECORD)
+	signoff sim $(CONFIG) model --corner tt | tee $(RECORD)/model_tt.txt
+	test -s $(MODEL_PARAMETERS)
+
+model-linearity: model-parameters
+	$(PYTHON) -m sicell.records linearity $(MODEL_PARAMETERS) | tee $(RECORD)/model_linearity_tt.txt
+	signoff sim $(CONFIG) pattern --corner tt --samples 0 | tee -a $(RECORD)/model_linearity_tt.txt
+
+model-spectrum: model-parameters
+	$(PYTHON) -m sicell.records spectrum $(MODEL_PARAMETERS) $(RECORD)/noise_tt.txt | tee $(RECORD)/model_spectrum_tt.txt
+	signoff sim $(CONFIG) thd --corner tt --samples 0 | tee -a $(RECORD)/model_spectrum_tt.txt
 
 # ------------------------------------------------------------------------------
 # Layout of si_core, and its picture in doc
@@ -141,3 +186,15 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+STEP_RUN := build/signoff/si_delay.sim.step/spec/step/tt
+THD_RUN  := build/signoff/si_delay.sim.thd/spec/thd/tt
+
+datasheet-plots: setup
+	signoff sim $(CONFIG) step --corner tt --samples 0
+	$(PYTHON) -m sicell.plots step $(STEP_RUN) doc/step_response.png
+	signoff sim $(CONFIG) thd --corner tt --samples 0
+	$(PYTHON) -m sicell.plots spectrum $(THD_RUN) doc/output_spectrum.png

@@ -40,7 +40,7 @@ XDUT   vdd 0 iref clk iin iout si_delay
 VMOUT  iout  lin   0
 
 * load: a third memory sampling on p1, with its own bias and clocks
-XLBIAS vddl 0 irefl vbpl vcpl si_bias
+XLBIAS vddl 0 irefl vbpl vcpl vbpml vcpml si_bias
 XLCLK  vddl 0 clk l1 l1b l1e l1eb l2 l2b l2e l2eb si_clockgen
 * load_scale widens the load's gate switch for the check that the samples
 * do not see the load's switch charge; it stays 1 in every row

@@ -19,8 +19,8 @@ vref_pin  iref_src  iref     0
 vp1       p1        0        {vdd}
 vp1b      p1b       0        0
 
-xbias     vdd_bias 0 iref vbp vcp  si_bias
-xmirror   vdd 0 in out p1 p1b vbp vcp  si_mirror
+xbias     vdd_bias 0 iref vbp vcp vbpm vcpm si_bias
+xmirror   vdd 0 in out p1 p1b vbpm vcpm  si_mirror
 
 * ------------------------------------------------------------------------------
 * Input current with its source impedance, and the drain of memory B

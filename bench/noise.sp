@@ -11,8 +11,7 @@ VDD    vdd  0 {vdd}
 VREF   vref 0 {vdd}
 IREF   vref iref 10u
 RREF   vref iref 10meg
-XBIAS  vdd 0 iref vbp vcp si_bias
-
+XBIAS  vdd 0 iref vbp vcp vbpm vcpm si_bias
 VON    on   0 {vdd}
 VOFF   off  0 0
 VMID   mid  0 {vdd/2}
@@ -26,7 +25,7 @@ XA     vdd 0 ina da ga ga on off on off vbp vcp si_memory
 * mirror in p1, input from B holding, output into a sampling memory
 RSM    inm  mid  10meg
 CSM    inm  0    60f
-XMIR   vdd 0 inm mout on off vbp vcp si_mirror
+XMIR   vdd 0 inm mout on off vbpm vcpm si_mirror
 VMOUT  mout lin  0
 XLOAD  vdd 0 lin ld lg lg on off on off vbp vcp si_memory
 HOUT   nout 0    VMOUT 1

@@ -234,3 +234,72 @@ is simulated. The kit's PCell library writes its modules to the temporary
 folder under fixed names, so layouts built side by side for the faults
 tripped over each other. ``make layout`` now gives each tree its own
 temporary folder.
+
+17. Bias lines shared with the mirror
+=====================================
+
+The model bench, whose parameters come from each block on its own bias,
+gave a gain error of -0.18% and -0.20% at tt for the +10 and -10 uA steps,
+while the cell gave -0.69% and -0.56%, so the two differed by 0.51 pp
+against 0.2 pp. In trial runs outside the project with vcp held by an
+ideal source, the block runs gave A, B and the mirror within 0.02% of the
+cell's own stages. The rest came from the vbp and vcp lines, which A, B
+and the mirror shared. The mirror's source gates and shields kick both
+lines with every sample, by up to 3 mV on vcp at tt, and J of A and B
+follows the kick at about 3.6 nA/mV while it samples. Splitting either
+line alone recovered about half of the loss (``signoff sim`` step at tt,
+-0.51% and -0.41%).
+
+The bias block now makes a second pair of lines, vbpm and vcpm, from copies
+of the vbp and vcp branches, and the mirror alone sits on them. The step
+bench at tt gives -0.41% and -0.29%, the zero bench 187.0 uW against
+149.5 uW and a pedestal of 5.1 nA against 0.2 nA, and the model bench an
+agreement of 0.23 pp (all ``signoff sim`` at tt on the schematic). The
+30-sample offset read 151.5 nA, against 194.2 nA before. The added devices
+change the order in which the mismatch is drawn, so that figure moved by
+chance, and the hand calculation of section 5 of the operating window
+record still gives 195 nA.
+
+The agreement row stood in ``signoff/pending`` after the first three
+attempts, and the fourth meets it. Each is a ``signoff sim`` of the model
+bench at tt on the schematic.
+
+1. Shared lines (first cut): 0.51 pp.
+2. The mirror on its own lines: 0.23 pp, kept.
+3. As 2 with the vbp branch at twice and the vcp branch at four times
+   their current: the cell reads -0.29% and -0.01%, but the block runs
+   move with the bias too and the agreement is 0.32 pp, at 264 uW. Not
+   kept.
+4. As 2, with the block runs of A and B taken from si_core on one bias:
+   0.18 pp, kept.
+
+A and B still share vbp and vcp inside the drawn si_core, whose ports
+would change if they were split.
+
+At the other corners the split moved the missed rows both ways
+(``signoff run signoff/si_delay.toml --release`` against the CI run
+before it, both on the schematic). The worst gain error at fs_hot went
+from -5.15% to -5.10% and at sf_cold from -2.98% to -2.72%, and THD at
+sf_cold from -47.8 to -51.5 dBc, while at ss_cold the gain error went from
++1.75% and -2.12% to +2.60% and -3.45% and THD from -35.3 to -34.8 dBc, and
+THD at fs_hot from -46.1 to -43.8 dBc. These moves were not traced
+further, and at ss_cold the gate switch sits in its dead zone (note 13).
+Every row met before is still met.
+
+The model bench now takes A and B from one si_core on one si_bias, as in
+the cell, so that their coupling through vbp and vcp is inside the block
+runs. A samples the fixture's source and holds into B's input gate, and B
+holds through a 10 ohm switch into an ideal source at the mirror's input
+level. The current that A passes to B is read from the channel currents
+of B's input gate, so this run needs the schematic of si_core. The gate
+capacitance, gm and held loss still come from one si_memory, and the
+mirror keeps its own run on vbpm and vcpm. The model reads -0.23% and
+-0.21% for the +10 and -10 uA steps against the cell's -0.41% and -0.29%,
+an agreement of 0.18 pp (``signoff sim signoff/si_delay.toml model
+--corner tt``, schematic). In a trial run outside the project, B lost
+0.18% of the first +10 uA sample in the cell against 0.14% in the si_core
+run, and the mirror 0.22% against the 0.15% of its model, so most of what
+is left lies on the mirror's side. Holding each level for two periods in
+the si_core run gave 0.14 pp on a copy of the project, but B returns the
+first sample of a level alike either way, and the step's figure never
+uses the second samples that made the difference, so it was not kept.

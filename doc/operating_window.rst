@@ -330,7 +330,7 @@ mapped against the memory gate level from 0.30 to 0.90 V, with the gate
 fully on and each bulk at its rail, by ``make window``. The map is plotted
 in ``switch_map.png`` and recorded in ``runs/``. At ss_cold the switch
 stays under 15 kohm only below 0.39 V or above 0.72 V, at fs cold only
-below 0.45 V or above 0.70 V.
+below 0.46 V or above 0.69 V.
 
 4. Width relation
 =================

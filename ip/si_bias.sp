@@ -2,7 +2,7 @@
 * si_bias.sp    reference mirrors and cascode bias for si_delay
 * ------------------------------------------------------------------------------
 
-.subckt si_bias vdd vss iref vbp vcp
+.subckt si_bias vdd vss iref vbp vcp vbpm vcpm
 
 * ------------------------------------------------------------------------------
 * Reference and sinks
@@ -40,9 +40,33 @@ xjref_cas     vbp       vcp      jref      vdd  sg13_lv_pmos w=32u   l=1u  ng=4 
 xcp_diode     vcp       vcp      vdd       vdd  sg13_lv_pmos w=0.75u l=1u   as=0.255p ad=0.255p ps=2.18u  pd=2.18u
 
 * ------------------------------------------------------------------------------
+* vbpm and vcpm, the same two lines for the output mirror alone
+* ------------------------------------------------------------------------------
+* The mirror's source gates and shields kick a shared line with every
+* sample, and A and B then carry that kick into their own J for about
+* 0.3% of gain at tt (design notes, note 17), so the mirror has its own.
+
+* 6/4 um: 20 uA for the vbpm branch, as for vbp
+xsink_bpm_low  sink_bpm  iref     vss       vss  sg13_lv_nmos w=6u    l=4u   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+* 16/2 um: upper device of the vbpm sink
+xsink_bpm_high vbpm      iref     sink_bpm  vss  sg13_lv_nmos w=16u   l=2u  ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+* 3/4 um: 10 uA for the vcpm branch
+xsink_cpm_low  sink_cpm  iref     vss       vss  sg13_lv_nmos w=3u    l=4u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+* 8/2 um: upper device of the vcpm sink
+xsink_cpm_high vcpm      iref     sink_cpm  vss  sg13_lv_nmos w=8u    l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 16/4 um: copy of the J replica
+xjrefm        jrefm     vbpm     vdd       vdd  sg13_lv_pmos w=16u   l=4u  ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+* 32/1 um: copy of the replica's cascode
+xjrefm_cas    vbpm      vcpm     jrefm     vdd  sg13_lv_pmos w=32u   l=1u  ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+* 0.75/1 um: copy of the vcp diode
+xcpm_diode    vcpm      vcpm     vdd       vdd  sg13_lv_pmos w=0.75u l=1u   as=0.255p ad=0.255p ps=2.18u  pd=2.18u
+
+* ------------------------------------------------------------------------------
 * Decouplers
 * ------------------------------------------------------------------------------
 xdecouple_bp  vbp       vdd      cap_cmim  w=14u l=14u  $ 0.3 pF against clock kicks
 xdecouple_cp  vcp       vdd      cap_cmim  w=14u l=14u  $ 0.3 pF against clock kicks
+xdecouple_bpm vbpm      vdd      cap_cmim  w=14u l=14u  $ as xdecouple_bp
+xdecouple_cpm vcpm      vdd      cap_cmim  w=14u l=14u  $ as xdecouple_cp
 
 .ends si_bias

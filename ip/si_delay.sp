@@ -16,10 +16,10 @@
 .subckt si_delay vdd vss iref clk iin iout
 
 * bias and clocks
-XBIAS  vdd vss iref vbp vcp si_bias
+XBIAS  vdd vss iref vbp vcp vbpm vcpm si_bias
 XCLK   vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
 
 * signal path
 XCORE  vdd vss iin db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp si_core
-XMIR   vdd vss db iout p1 p1b vbp vcp si_mirror
+XMIR   vdd vss db iout p1 p1b vbpm vcpm si_mirror
 .ends si_delay

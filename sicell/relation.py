@@ -19,7 +19,7 @@ VDD   vdd 0 {vdd}
 VREF  vref 0 {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp si_bias
+XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
 VPH   ph  0 {vdd}
 VPE   pe  0 {vdd}
 VPHB  phb 0 0
@@ -43,7 +43,7 @@ VDD   vdd 0 {vdd}
 VREF  vref 0 {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp si_bias
+XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
 VCLK  clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK  clks clk 200
 XCLK  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen

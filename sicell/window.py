@@ -16,7 +16,7 @@ VDD   vdd 0 {vdd}
 VREF  vref 0 {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp si_bias
+XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
 """
 
 MEMORY = BIAS + """
@@ -90,7 +90,7 @@ MIRROR = BIAS + """
 VP1   p1  0 {vdd}
 VP1B  p1b 0 0
 IIN   0 min 0
-XMIR  vdd 0 min mout p1 p1b vbp vcp si_mirror
+XMIR  vdd 0 min mout p1 p1b vbpm vcpm si_mirror
 VOUT  mout 0 0.55
 .dc IIN -10u 10u 1u
 .control

@@ -14,7 +14,7 @@ cancel on the 0.39 pF hold capacitor.
  iin ──▶ [ memory A ] ──p2──▶ [ memory B ] ──p1──▶ [ output mirror ] ──▶ iout ──▶ next memory (p1)
           samples p1e          samples p2e          unity, regulated
               ▲  ▲                 ▲  ▲                  ▲
- iref ──▶ [ si_bias ] ────── vbp vcp ───── to every J source and cascode
+ iref ──▶ [ si_bias ] ── vbp vcp to A and B, vbpm vcpm to the mirror ── J sources and cascodes
  clk  ──▶ [ si_clockgen ] ── p1 p1e p2 p2e and complements ── to every switch
 ```
 
@@ -24,7 +24,7 @@ The measured total is the power row of section 1.
 
 | Cell        | Contents                                                                | Sized supply |
 |-------------|-------------------------------------------------------------------------|--------------|
-| si_bias     | 10 uA reference, vbp replica of J at 20 uA, vcp for 0.3 V across J      | 30 uA and iref |
+| si_bias     | 10 uA reference, vbp replica of J at 20 uA, vcp for 0.3 V across J, and the same two lines again for the mirror alone (vbpm, vcpm) | 60 uA and iref |
 | si_memory   | NMOS memory with regulated cascode, cascoded PMOS J of 20 uA, gate and input transmission gates, 16x16 um cap_cmim | 25 uA |
 | si_core     | memories A and B, drawn in common centroid by `layout/si_core.py`       | 50 uA        |
 | si_mirror   | input gate on p1, unity NMOS mirror with regulated cascodes, 15 uA PMOS bias each side | 34 uA |
@@ -48,7 +48,10 @@ estimated wire loads. The clocked noise figure is an estimate from
 `.noise`, because ngspice has no periodic noise analysis. The table gives
 the typical corner and the worst of the five corners. Every row missed at
 some corner stands in `signoff/pending` with its figures, and the reasons
-and the route that is to close them are in `doc/operating_window.rst`.
+and the memory routes tried are in `doc/operating_window.rst`.
+Every row at each of the five corners, with the extracted figures of
+si_core beside the schematic ones, is given in the datasheet,
+`doc/datasheet.rst`.
 
 | Row              | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
 |------------------|-------------------|---------------|-----------------------------|---------|
@@ -87,8 +90,9 @@ typical corner, printing its figures:
 
     make run
 
-The tests, which `.ci/run` calls, are the measurement tests, the layout of
-si_core with its own rule checks (LU.b tie distance and wide-metal spacing,
+The tests, which `.ci/run` calls, are the measurement tests, the model's
+self-checking testbench in Icarus, the layout of si_core with its own rule
+checks (LU.b tie distance and wide-metal spacing,
 `sicell.rules`), and `signoff run` on every configuration in `signoff/`,
 ending with the pending list:
 
@@ -112,18 +116,27 @@ Other targets, each recording its output in `doc/runs/`:
 | `make layout`           | `build/gds/si_core.gds` and the LVS netlists                        |
 | `make layout-png`       | `doc/si_core_layout.png`                                            |
 | `make plots`            | `doc/relation.png` and `doc/switch_map.png` from the records        |
+| `make model-test`       | the model's self-checking testbench in Icarus (also part of `make check`) |
+| `make model-parameters` | the model bench at tt, whose parameters the two records below use   |
+| `make model-linearity`  | the model over -10 to +10 uA in 0.5 uA steps, beside the cell's pattern run |
+| `make model-spectrum`   | 4096-sample model spectra at 1.0986 and 3.0518 MHz with THD and SNDR, beside the cell's THD run |
+| `make datasheet-plots`  | `doc/step_response.png` and `doc/output_spectrum.png` from runs at tt |
 
 ## 3. Requirements
 
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff` (which runs
-KLayout, Magic and Netgen for the drawn block), GNU make and Python 3 with
+KLayout, Magic and Netgen for the drawn block), Icarus Verilog 13 for the
+real-number model in `model/`, GNU make and Python 3 with
 the packages in `requirements.txt` (NumPy, Matplotlib, pytest, the klayout
 module and gdstk), which `make setup` installs into `build/venv`.
 
 ## 4. Documents
 
-The voltage stack of each corner, the choice of memory route and its
-review, the switch map, the width relation over the corners and the offset
-split are in `doc/operating_window.rst`. The design review and the test or
-run that covers each finding are in `doc/design_review.rst`, and the design
-failures met and their fixes in `doc/design_notes.rst`.
+The datasheet, with every row at every corner, the curves, the model's
+parameters and the changes from the published 0.25 um design, is
+`doc/datasheet.rst`. The voltage stack of each corner, the memory routes
+tried and their reviews, the switch map, the width relation over the
+corners and the offset split are in `doc/operating_window.rst`. The design
+review and the test or run that covers each finding are in
+`doc/design_review.rst`, and the design failures met and their fixes in
+`doc/design_notes.rst`.

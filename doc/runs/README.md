@@ -1,8 +1,9 @@
 # Recorded runs
 
 The files here are written by make targets, each from `signoff sim` on
-the schematic (with si_core extracted where a whole-cell bench runs), and
-are committed as those targets left them, failures included. `make plots`
+the schematic (the whole-cell benches do not simulate the extracted si_core
+yet), or from the real-number model where the table says so, and are
+committed as those targets left them, failures included. `make plots`
 draws `doc/switch_map.png` and `doc/relation.png` from them.
 
 | Target                  | Files                                          |
