@@ -160,7 +160,7 @@ power                 at most 300 uW   187.0      -          -          -       
 noise                 at most 50 nA    **55.2**   -          -          -          -
 loop_stability, A     at least 45 deg  71.2       51.3       83.0       64.0       82.6
 loop_stability, B     at least 45 deg  70.6       51.3       82.9       63.6       82.4
-model_agreement       at most 0.2 pp   **0.23**   -          -          -          -
+model_agreement       at most 0.2 pp   0.18       -          -          -          -
 ====================  ===============  =========  =========  =========  =========  =========
 
 The offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise
@@ -170,7 +170,10 @@ in which the mismatch is drawn, which moved when the mirror got its own
 bias lines, and it read 194.2 nA before that. The hand calculation gives
 195 nA (memory operating window record, section 5), so the row has no
 margin. model_agreement compares the model with the schematic cell
-(section 8).
+(section 8). Its figure, and model_gain_error's in section 4.2, come from
+``signoff sim signoff/si_delay.toml model --corner tt``, run after the
+release run, once the model bench took the memories' block runs from
+si_core (design notes, note 17). The release run read 0.23 pp there.
 
 4.2 Own rows
 ------------
@@ -193,7 +196,7 @@ window_mirror_level    at least 0.05 V   **-0.021**  **-0.092**  **-0.069**  **-
 window_input_drop      at most 50 mV     36.4        **167.2**   8.7         **102.6**   11.4
 gain_error_tt, +10 uA  -2 to +2 %        -0.41       -           -           -           -
 gain_error_tt, -10 uA  -2 to +2 %        -0.29       -           -           -           -
-model_gain_error       -2 to +2 %        -0.19       -           -           -           -
+model_gain_error       -2 to +2 %        -0.23       -           -           -           -
 clock_overlap          at least 0.3 ns   0.452       0.555       0.456       0.491       0.494
 clock_overlap_max      at most 0.6 ns    0.458       0.558       0.463       0.500       0.500
 clock_gap              at least 0.2 ns   0.382       0.557       0.315       0.400       0.393
@@ -364,7 +367,108 @@ capacitors side by side on the centroid axis.
 8. Real-number model
 ====================
 
-The parameter table at each corner is given by the model bench.
+The model (``model/si_delay.sv``) is real-number SystemVerilog, run in
+Icarus. Each memory is a sampled transfer. On the fall of its early phase
+it stores s = u + (s_prev - u) exp(-ts/tau), with tau = C/gm, and while it
+holds it delivers -((1 - g_loss + q_lin) s + q_ped + q_quad s^2). The
+mirror starts every p1 from its idle level and reads
+(-(1 + m_gain) w + m_off)(1 - exp(-t_read/tau_m)), with one time constant
+for a rising and one for a falling input. A, B and the mirror are chained
+so that the sample of period n+1 answers iin of period n. A
+self-checking testbench (``make model-test``, part of ``make check``)
+holds the ideal parameters to an exact inverted one-period delay and each
+non-ideal parameter to the change that it must make.
+
+The model bench (``sicell/model.py``) takes every parameter from block runs
+at the corner and none from the cell. gm and the gate capacitance come
+from one si_memory, the held loss from a holding si_memory whose drain is
+moved to the receiving stage's level, the injected charge of A and B from
+one si_core on one si_bias, sampling and holding into B's input and into
+the mirror's input level, and the mirror's terms from the mirror on its own
+bias lines, holding into the load memory's level. The bench then runs the
+model and the step deck on the whole cell and prints both gain errors.
+
+The parameters at each corner are given in the following table, from
+``signoff sim signoff/si_delay.toml model --corner CORNER`` on the
+schematic. A and B share gm and C, which come from the same memory run.
+
+=================  ==========  ==========  ==========  ==========  ==========
+Parameter          tt          ss_cold     ff_hot      sf_cold     fs_hot
+=================  ==========  ==========  ==========  ==========  ==========
+gm (uS)            192.3       215.9       138.9       217.3       143.5
+C (fF)             393.8       432.1       355.7       393.7       394.1
+ts A (ns)          23.80       23.40       23.87       23.67       23.74
+ts B (ns)          23.67       23.23       23.74       23.64       23.50
+g_loss A           0.00118     0.01419     0.00235     0.00536     0.00193
+g_loss B           0.00199     0.01176     0.00467     0.00543     0.00471
+q_ped A (nA)       -0.88       -13.42      -27.36      +24.14      -26.82
+q_ped B (nA)       -1.47       +15.47      -12.35      +16.20      -18.26
+q_lin A            +0.00136    +0.01327    -0.00072    -0.00119    -0.00091
+q_lin B            +0.00150    +0.01788    -0.00079    +0.00031    -0.00105
+q_quad A (1/uA)    +1.8e-5     -7.1e-4     +3.6e-5     +4.3e-4     +9.4e-5
+q_quad B (1/uA)    +6.5e-5     -9.7e-4     +1.0e-4     +3.7e-4     +3.0e-4
+m_gain             -0.00086    -0.01760    +0.00151    -0.00603    +0.01659
+m_off (nA)         -0.22       -35.90      -5.29       -16.18      -46.11
+tau_m rise (ns)    3.19        2.23        5.99        1.95        7.73
+tau_m fall (ns)    3.57        3.85        3.40        3.53        3.47
+t_read (ns)        23.66       23.48       23.72       23.53       23.72
+=================  ==========  ==========  ==========  ==========  ==========
+
+The model's gain error and the cell's are compared in the following table,
+from the same runs. The cell's figures are given for the +10 and the
+-10 uA step in that order, and the model's as the range of the two.
+
+===============  ================  ================  ==========
+Corner           Model (%)         Cell (%)          Agreement
+===============  ================  ================  ==========
+tt               -0.23 to -0.21    -0.41, -0.29      0.18 pp
+ss_cold          -1.74 to -1.02    +2.60, -3.45      3.62 pp
+ff_hot           -2.68 to -0.75    -4.66, -1.66      1.98 pp
+sf_cold          -1.95 to -1.70    -2.44, -2.72      0.76 pp
+fs_hot           -4.14 to +0.83    -5.10, -1.49      2.32 pp
+===============  ================  ================  ==========
+
+The specification holds the agreement at tt only, where it is met. Away
+from tt the block runs miss part of what the cell does, and the model is
+not used there. At ss_cold the gate switch sits in its dead zone and the
+cell's error changes sign between the two steps, which the model does not
+carry, and at the hot corners the mirror's rising time constant reaches
+6 to 8 ns. The hold capacitor fault moves the model with the cell.
+On a copy without the cap_cmim the model reads +9.28% and +9.36% at tt
+(release run, section 4.3).
+
+8.1 Long records
+----------------
+
+Records too long for a transistor run use the model with the parameters
+of the model bench at tt (``make model-linearity`` and ``make
+model-spectrum``, recorded in ``runs/``). Their figures are given in the
+following table, each beside the one point of the cell that was run with
+it.
+
+==========================================  =============  ================
+Figure                                      Model          Cell, schematic
+==========================================  =============  ================
+Error of the first sample at +10 uA, size   21.8 nA        33.4 nA
+Error of the first sample at -10 uA, size   21.3 nA        26.3 nA
+Gain error of the settled transfer          -0.21%
+Bow from a straight line, -10 to +10 uA     1.3 nA
+THD, 4096 samples, 1.0986 MHz               -86.4 dBc      -64.0 dBc
+THD, 4096 samples, 3.0518 MHz               -86.4 dBc
+SNDR, 4096 samples, 1.0986 MHz              40.2 dB
+SNDR, 4096 samples, 3.0518 MHz              40.3 dB
+==========================================  =============  ================
+
+The linearity record holds each level from -10 to +10 uA in 0.5 uA steps
+for four periods, from zero and back. The cell's figures come from the
+pattern bench at tt, whose +10 and -10 uA samples each follow a jump, and
+the model's figures are 11.6 nA and 5.0 nA under the cell's. The cell's THD comes
+from the thd bench at tt, 128 samples at 1.094 MHz. The model's THD is
+22 dB under the cell's, because it carries only the quadratic term of the
+injected charge, at both tones alike, so the model's spectrum does not
+stand for the cell's distortion. The SNDR adds white samples of the
+55.2 nA noise estimate (section 6) with a fixed seed to the model's
+output, because the model carries no noise, and that noise sets it.
 
 9. Changes from the published 0.25 um design
 ============================================
@@ -485,12 +589,13 @@ set a signal ratio.
 =================
 
 ``signoff run signoff/si_delay.toml --release`` was run once on the present
-circuits, on the schematic. It ended in SIGNOFF FAIL, because a release
-admits no open item, and 15 of the 29 row items passed. The lock check
+circuits, on the schematic, with the model bench as it then was. It
+ended in SIGNOFF FAIL, because a release admits no open item, and 15 of
+the 29 row items passed. The lock check
 passed, and all three faults of the configuration were caught. The rows
 that failed are the rows that stand in ``signoff/pending``, with the
-figures of section 4: function, gain_error, thd, noise, model_agreement,
-the six window rows of the memory, window_switch_fs_cold, mirror_settling
+figures of section 4: function, gain_error, thd, noise, model_agreement
+(0.23 pp in that run, met since as section 4.1 says), the six window rows of the memory, window_switch_fs_cold, mirror_settling
 and function_fs_cold. None carries out_of_reach, so none may stand at a
 release. The attempts recorded against each are listed in note 13 and
 note 17 of the design notes. The pending keys that are not rows

@@ -33,13 +33,7 @@ class FitError(ValueError):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-BIAS = """
-VDD   vdd 0 {vdd}
-VREF  vref 0 {vdd}
-IREF  vref iref 10u
-RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
-"""
+BIAS = spice.BIAS
 
 # memory sampling with its phases held, input swept
 SAMPLING = BIAS + """

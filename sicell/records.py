@@ -87,13 +87,7 @@ def sine_inputs(cycles, count=SPECTRUM_SAMPLES, settle=SPECTRUM_SETTLE, amplitud
 
 def sndr_db(samples, cycles):
     """Fundamental against everything else in band but DC, for a coherent record."""
-    record = numpy.asarray(samples, dtype=float)
-    count = len(record)
-    if record.ndim != 1 or count < 16 or not numpy.all(numpy.isfinite(record)):
-        raise ValueError("the record must be a finite 1-D array of at least 16 samples")
-    if not 0 < cycles < count / 2 or numpy.gcd(int(cycles), count) != 1:
-        raise ValueError("cycles must be prime to the record length and below half of it")
-    spectrum = numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
+    spectrum = thd.power_spectrum(samples, cycles)
     fundamental = spectrum[cycles]
     rest = spectrum[1:].sum() - fundamental
     if fundamental <= 0 or rest <= 0:

@@ -14,12 +14,7 @@ PMOS_LIMITS = (0.15, 10.0)
 TOLERANCE = 0.5e-9
 ITERATIONS = 10
 
-LEVEL = """
-VDD   vdd 0 {vdd}
-VREF  vref 0 {vdd}
-IREF  vref iref 10u
-RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
+LEVEL = spice.BIAS + """
 VPH   ph  0 {vdd}
 VPE   pe  0 {vdd}
 VPHB  phb 0 0
@@ -38,12 +33,7 @@ echo "level = $&level"
 # One memory with zero input: it samples on p1e, then holds during p2
 # against a source at its own sampling level, which stands for the next
 # stage's input.
-PEDESTAL = """
-VDD   vdd 0 {vdd}
-VREF  vref 0 {vdd}
-IREF  vref iref 10u
-RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
+PEDESTAL = spice.BIAS + """
 VCLK  clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK  clks clk 200
 XCLK  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen

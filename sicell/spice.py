@@ -10,6 +10,16 @@ ERROR = re.compile(r"^\s*(error\b|.*\bfailed!\s*$|.*timestep too small|.*simulat
                    re.IGNORECASE)
 
 
+# supply and the bias block on its 10 uA reference, for every block deck
+BIAS = """
+VDD   vdd 0 {vdd}
+VREF  vref 0 {vdd}
+IREF  vref iref 10u
+RREF  vref iref 10meg
+XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
+"""
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -11,15 +11,21 @@ def folded_bin(harmonic, cycles, count):
     return min(position, count - position)
 
 
-def thd_dbc(samples, cycles, harmonics=HARMONICS):
-    """THD of a record holding exactly `cycles` periods, harmonics 2..N folded into band."""
+def power_spectrum(samples, cycles):
+    """Power per bin of a coherent record holding exactly `cycles` periods, DC removed."""
     record = numpy.asarray(samples, dtype=float)
     count = len(record)
     if record.ndim != 1 or count < 16 or not numpy.all(numpy.isfinite(record)):
         raise ValueError("the record must be a finite 1-D array of at least 16 samples")
     if not 0 < cycles < count / 2 or numpy.gcd(int(cycles), count) != 1:
         raise ValueError("cycles must be prime to the record length and below half of it")
-    spectrum = numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
+    return numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
+
+
+def thd_dbc(samples, cycles, harmonics=HARMONICS):
+    """THD of a record holding exactly `cycles` periods, harmonics 2..N folded into band."""
+    spectrum = power_spectrum(samples, cycles)
+    count = len(samples)
     fundamental = spectrum[cycles]
     if fundamental <= 0:
         raise ValueError("no fundamental in the record")

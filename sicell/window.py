@@ -11,13 +11,7 @@ from sicell import spice, units
 
 GATE_LEVELS = numpy.round(numpy.arange(0.30, 0.9001, 0.01), 3)
 
-BIAS = """
-VDD   vdd 0 {vdd}
-VREF  vref 0 {vdd}
-IREF  vref iref 10u
-RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
-"""
+BIAS = spice.BIAS
 
 MEMORY = BIAS + """
 VPH   ph  0 {vdd}

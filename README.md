@@ -42,43 +42,47 @@ The ports of `si_delay` are given in the following table.
 
 ## 1. Results
 
-The figures below come from one run of `signoff run signoff/si_delay.toml`
-(the `make check` target) on the schematic, with junction areas and
-estimated wire loads. The clocked noise figure is an estimate from
-`.noise`, because ngspice has no periodic noise analysis. The table gives
-the typical corner and the worst of the five corners. Every row missed at
-some corner stands in `signoff/pending` with its figures, and the reasons
-and the memory routes tried are in `doc/operating_window.rst`.
+The figures below come from one run of `signoff run signoff/si_delay.toml
+--release` on the schematic, with junction areas and estimated wire loads,
+except model_agreement, which comes from the model bench run after it
+(`signoff sim signoff/si_delay.toml model --corner tt`). The 30-sample
+offset depends on the order in which the mismatch is drawn, and it has no
+margin by hand calculation (195 nA). The clocked noise figure is an
+estimate from `.noise`, because ngspice has no periodic noise analysis. The
+table gives the typical corner and the worst of the five corners. Every row
+missed at some corner stands in `signoff/pending` with its figures, and the
+reasons and the memory routes tried are in `doc/operating_window.rst`.
 Every row at each of the five corners, with the extracted figures of
 si_core beside the schematic ones, is given in the datasheet,
 `doc/datasheet.rst`.
 
 | Row              | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
 |------------------|-------------------|---------------|-----------------------------|---------|
-| function_tt      | at most 500 nA    | 65 nA         | (tt only)                   | pattern |
-| function         | at most 500 nA    | 65 nA         | 767 nA, ss_cold             | pattern |
-| gain_error       | within 2%         | -0.69%, -0.56% | -5.15%, fs_hot             | step    |
-| thd              | at most -45 dBc   | -57.5 dBc     | -35.3 dBc, ss_cold          | thd     |
-| thd_stretch      | at most -55 dBc   | -57.5 dBc     | (tt only)                   | thd     |
-| pedestal         | at most 200 nA    | 0.17 nA       | 80 nA, ss_cold              | zero    |
-| offset_sigma     | at most 200 nA    | 194 nA (30 samples) | (tt only)             | zero    |
-| power            | at most 300 uW    | 149.5 uW      | (tt only)                   | zero    |
-| noise            | at most 50 nA     | 54.9 nA (estimate) | (tt only)              | noise   |
-| loop_stability   | at least 45 deg   | 70.6 deg      | 51.1 deg, ss_cold           | loop    |
-| model_agreement  | at most 0.2 pp    | not built     | (tt only)                   | model   |
+| function_tt      | at most 500 nA    | 33 nA         | (tt only)                   | pattern |
+| function         | at most 500 nA    | 33 nA         | 770 nA, ss_cold             | pattern |
+| gain_error       | within 2%         | -0.41%, -0.29% | -5.10%, fs_hot             | step    |
+| thd              | at most -45 dBc   | -64.0 dBc     | -34.8 dBc, ss_cold          | thd     |
+| thd_stretch      | at most -55 dBc   | -64.0 dBc     | (tt only)                   | thd     |
+| pedestal         | at most 200 nA    | 5.1 nA        | 58 nA, ss_cold              | zero    |
+| offset_sigma     | at most 200 nA    | 151 nA (30 samples) | (tt only)             | zero    |
+| power            | at most 300 uW    | 187.0 uW      | (tt only)                   | zero    |
+| noise            | at most 50 nA     | 55.2 nA (estimate) | (tt only)              | noise   |
+| loop_stability   | at least 45 deg   | 70.6 deg      | 51.3 deg, ss_cold           | loop    |
+| model_agreement  | at most 0.2 pp    | 0.18 pp       | (tt only)                   | model   |
 
 The memories A and B (si_core) are drawn by `layout/si_core.py` and signed
 off in their own configuration, `signoff/si_core.toml`, with zero DRC
 errors, an LVS match and the extracted netlist at tt, ss_cold and ff_hot.
-The following table gives its figures, from `signoff run` of that
-configuration. The whole-cell benches still simulate the schematic
-si_core, because the extracted cell leaves the offset row no margin
-(`signoff/pending`, extracted_cell).
+The following table gives its figures, from `signoff sim` of that
+configuration's core bench on the extracted netlist at each corner. The
+whole-cell benches still simulate the schematic si_core, because the
+extracted cell leaves the offset row no margin (`signoff/pending`,
+extracted_cell).
 
 | Row                  | Limit            | tt, extracted | ss_cold, extracted | ff_hot, extracted |
 |----------------------|------------------|---------------|--------------------|-------------------|
-| core_transfer_error  | within 2%        | -0.36%        | +1.19%             | -1.06%            |
-| core_pedestal        | at most 200 nA   | 2.4 nA        | 27.3 nA            | 24.6 nA           |
+| core_transfer_error  | within 2%        | -0.40%        | +0.65%             | -1.10%            |
+| core_pedestal        | at most 200 nA   | 2.7 nA        | 12.5 nA            | 25.7 nA           |
 | si_core area         |                  | 48.4 x 58.6 um (2831 um2) |        |                   |
 
 ![si_core layout](doc/si_core_layout.png)

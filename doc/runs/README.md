@@ -14,6 +14,9 @@ draws `doc/switch_map.png` and `doc/relation.png` from them.
 | `make noise-record`     | noise_tt.txt, noise_no_hold_capacitor_tt.txt   |
 | `make wide-load`        | wide_load_tt.txt                               |
 | `make crossings`        | crossings_CROSSING.txt                         |
+| `make model-parameters` | model_tt.txt (the model bench at tt)           |
+| `make model-linearity`  | model_linearity_tt.txt, from the model, with the cell's pattern run after it |
+| `make model-spectrum`   | model_spectrum_tt.txt, from the model, with the cell's THD run after it |
 
 fs_cold stands for the fs process at -40 C and 1.08 V, and ff_cold for the
 ff process at -40 C and 1.32 V. The crossings are defined in
