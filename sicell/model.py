@@ -83,11 +83,8 @@ echo "gate_ff = $&gate_ff"
 .endc
 """
 
-# Memories A and B as si_core on one bias and clocks. A samples the
-# fixture's source and holds into B's input gate, and B holds into a source
-# at the mirror's input level. That level already includes the mirror's
-# input gate, so the switch is 10 ohm to add no drop of its own.
-CORE = """
+# ramped supply, bias and clock generator of the transient block runs
+CLOCKED = """
 VDD   vdd 0 pwl(0 0 5n {vdd})
 VREF  vref 0 pwl(0 0 5n {vdd})
 IREF  vref iref 10u
@@ -96,6 +93,13 @@ XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
 VCLK  clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK  clks clk 200
 XCLK  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
+"""
+
+# Memories A and B as si_core on one bias and clocks. A samples the
+# fixture's source and holds into B's input gate, and B holds into a source
+# at the mirror's input level. That level already includes the mirror's
+# input gate, so the switch is 10 ohm to add no drop of its own.
+CORE = CLOCKED + """
 BIN   0 src i = 1u*v(level)*v(window)*max(0, min(1, v(p1)/{vdd}))
 RSRC  src mid 10meg
 CSRC  src 0 50f
@@ -125,15 +129,7 @@ GATE_VECTORS = tuple(f"{device}[{name}]" for device in GATE_DEVICES for name in 
 
 # mirror on its own bias and clocks, fed like memory B: B's drain is held
 # at its sampling level in p2 and carries the held current in p1
-MIRROR_STEP = """
-VDD   vdd 0 pwl(0 0 5n {vdd})
-VREF  vref 0 pwl(0 0 5n {vdd})
-IREF  vref iref 10u
-RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
-VCLK  clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-RCLK  clks clk 200
-XCLK  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
+MIRROR_STEP = CLOCKED + """
 IHELD 0 db pwl(<input>)
 CDB   db 0 40f
 SB    db bl p2 0 hold_switch
