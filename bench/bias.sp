@@ -14,6 +14,7 @@ rref      vdd       iref_src 10meg
 vref_pin  iref_src  iref     0
 
 xbias     vdd 0 iref vbp vcp vbpm vcpm si_bias
+
 * ------------------------------------------------------------------------------
 * Replica J, drain held at the memory drain level
 * ------------------------------------------------------------------------------

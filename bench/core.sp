@@ -15,6 +15,7 @@ VREF   vref  0    {vdd}
 IREF   vref  iref 10u
 RREF   vref  iref 10meg
 XBIAS  vdd   0    iref vbp vcp vbpm vcpm si_bias
+
 * ------------------------------------------------------------------------------
 * Clocks: 20 MHz, 0.2 ns edges, main phases overlapping by 0.4 ns
 * ------------------------------------------------------------------------------

@@ -12,6 +12,7 @@ VREF   vref 0 {vdd}
 IREF   vref iref 10u
 RREF   vref iref 10meg
 XBIAS  vdd 0 iref vbp vcp vbpm vcpm si_bias
+
 VON    on   0 {vdd}
 VOFF   off  0 0
 VMID   mid  0 {vdd/2}

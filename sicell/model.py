@@ -343,7 +343,7 @@ def plusargs(parameters):
 
 
 def read_model_output(path, count):
-    """One iout sample in uA a line; the model may add a line for the last input."""
+    """One iout sample in uA a line, one line for each input."""
     if not os.path.exists(path):
         raise FitError(f"missing model output {path}")
     values = []
@@ -357,9 +357,9 @@ def read_model_output(path, count):
             if not numpy.isfinite(value):
                 raise FitError(f"{path} line {number}: {text}")
             values.append(value)
-    if len(values) not in (count, count + 1):
+    if len(values) != count:
         raise FitError(f"{path}: {len(values)} samples for {count} inputs")
-    return numpy.array(values[:count])
+    return numpy.array(values)
 
 
 def run_model(parameters, inputs, folder):

@@ -1,16 +1,13 @@
 # ------------------------------------------------------------------------------
 # records.py    long records on the real-number model
 # ------------------------------------------------------------------------------
-import os
-import subprocess
 import sys
 import tempfile
 
 import numpy
 
-from sicell import thd
+from sicell import model, thd
 
-DRIVER = os.path.join("build", "model", "si_delay_run.vvp")
 CLOCK_MHZ = 20.0
 AMPLITUDE_UA = 8.0
 SPECTRUM_SAMPLES = 4096
@@ -23,36 +20,28 @@ SEED = 1
 
 
 def read_parameters(path):
-    """Plusarg lines of a model bench run, +name=value, one or more a line."""
-    words = []
+    """Every model parameter from the plusarg lines of a model bench run, +name=value."""
+    parameters = {}
     with open(path) as handle:
-        for line in handle:
-            for word in line.split():
-                if not word.startswith("+") or "=" not in word:
-                    raise ValueError(f"{path}: not a plusarg: {word}")
-                name, value = word[1:].split("=", 1)
-                float(value)
-                words.append(word)
-    if not words:
-        raise ValueError(f"{path}: no parameters")
-    return words
+        for word in handle.read().split():
+            if not word.startswith("+") or "=" not in word:
+                raise ValueError(f"{path}: not a plusarg: {word}")
+            name, value = word[1:].split("=", 1)
+            if name not in model.PARAMETER_NAMES:
+                raise ValueError(f"{path}: unknown parameter {name}")
+            parameters[name] = float(value)
+    missing = [name for name in model.PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ValueError(f"{path}: no value for " + ", ".join(missing))
+    return parameters
 
 
-def run_model(parameters, inputs, driver=DRIVER):
-    """Output samples of the model for the input samples, out[n + 1] answering in[n]."""
-    if not os.path.exists(driver):
-        raise FileNotFoundError(f"{driver} is missing, make model-test builds it")
+def run_model(parameters, inputs):
+    """Output samples in uA for input samples in uA, out[n] answering in[n]."""
+    # one trailing zero brings out the answer to the last input
+    inputs = numpy.append(numpy.asarray(inputs, dtype=float), 0.0)
     with tempfile.TemporaryDirectory() as folder:
-        source = os.path.join(folder, "in.txt")
-        target = os.path.join(folder, "out.txt")
-        numpy.savetxt(source, numpy.append(numpy.asarray(inputs, dtype=float), 0.0), fmt="%.9e")
-        result = subprocess.run(["vvp", "-n", driver, *parameters, f"+in={source}", f"+out={target}"],
-                                capture_output=True, text=True)
-        if result.returncode != 0 or f"samples = {len(inputs) + 1}" not in result.stdout:
-            raise RuntimeError("model run failed: " + (result.stdout + result.stderr).strip()[-400:])
-        outputs = numpy.loadtxt(target, ndmin=1)
-    if len(outputs) != len(inputs) + 1 or not numpy.all(numpy.isfinite(outputs)):
-        raise RuntimeError("model output has the wrong length or a non-finite sample")
+        outputs = model.run_model(parameters, inputs * 1e-6, folder) * 1e6
     return outputs[1:]
 
 

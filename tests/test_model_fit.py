@@ -290,7 +290,8 @@ def write(path, text):
 def test_model_output_read_with_or_without_the_last_line(tmp_path):
     path = write(tmp_path / "out.txt", "0.000000000e+00\n-9.950000000e+00\n9.940000000e+00\n")
     assert model.read_model_output(path, 3) == pytest.approx([0, -9.95, 9.94])
-    assert model.read_model_output(path, 2) == pytest.approx([0, -9.95])
+    with pytest.raises(model.FitError):
+        model.read_model_output(path, 2)
 
 
 @pytest.mark.parametrize("text", ["0.0\nnan\n1.0\n", "0.0\n-9.9x\n1.0\n", "0.0\n", ""])

@@ -1,25 +1,15 @@
 # ------------------------------------------------------------------------------
 # test_records.py    long-record measurements on the model
 # ------------------------------------------------------------------------------
-import subprocess
-
 import numpy
 import pytest
 
-from sicell import records
+from sicell import model, records
 
-IDEAL = ["+a_gm_us=130", "+a_c_ff=390", "+a_ts_ns=1e4", "+a_g_loss=0", "+a_q_ped_na=0", "+a_q_lin=0",
-         "+a_q_quad_per_ua=0", "+b_gm_us=130", "+b_c_ff=390", "+b_ts_ns=1e4", "+b_g_loss=0",
-         "+b_q_ped_na=0", "+b_q_lin=0", "+b_q_quad_per_ua=0", "+m_gain=0", "+m_off_na=0",
-         "+m_tau_rise_ns=3", "+m_tau_fall_ns=3", "+m_read_ns=1e4"]
-
-
-@pytest.fixture(scope="module")
-def driver(tmp_path_factory):
-    target = tmp_path_factory.mktemp("model") / "si_delay_run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "si_delay_run", "-o", str(target),
-                    "model/si_delay.sv", "model/si_delay_run.sv"], check=True)
-    return str(target)
+IDEAL = {"a_gm_us": 130, "a_c_ff": 390, "a_ts_ns": 1e4, "a_g_loss": 0, "a_q_ped_na": 0, "a_q_lin": 0,
+         "a_q_quad_per_ua": 0, "b_gm_us": 130, "b_c_ff": 390, "b_ts_ns": 1e4, "b_g_loss": 0,
+         "b_q_ped_na": 0, "b_q_lin": 0, "b_q_quad_per_ua": 0, "m_gain": 0, "m_off_na": 0,
+         "m_tau_rise_ns": 3, "m_tau_fall_ns": 3, "m_read_ns": 1e4}
 
 
 # linearity
@@ -69,9 +59,14 @@ def test_noise_record_read_and_missing(tmp_path):
         records.noise_na(bad)
 
 
-def test_parameters_garbled_fail(tmp_path):
+def test_parameters_read_garbled_and_short(tmp_path):
     path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(f"+{name}={value}" for name, value in IDEAL.items()) + "\n")
+    assert records.read_parameters(path) == IDEAL
     path.write_text("+a_gm_us=130 a_c_ff=390\n")
+    with pytest.raises(ValueError):
+        records.read_parameters(path)
+    path.write_text("+a_gm_us=130\n")
     with pytest.raises(ValueError):
         records.read_parameters(path)
     path.write_text("")
@@ -80,20 +75,21 @@ def test_parameters_garbled_fail(tmp_path):
 
 
 # model runs
-def test_ideal_model_inverts_each_sample(driver):
+def test_ideal_model_inverts_each_sample():
     inputs = numpy.array([4.0, -2.5, 10.0, -10.0, 0.5])
-    outputs = records.run_model(IDEAL, inputs, driver=driver)
+    outputs = records.run_model(IDEAL, inputs)
     assert outputs == pytest.approx(-inputs, abs=1e-9)
 
 
-def test_model_gain_moves_linearity(driver):
+def test_model_gain_moves_linearity():
     levels = numpy.array([-10.0, 10.0])
-    parameters = [word if not word.startswith("+m_gain=") else "+m_gain=0.01" for word in IDEAL]
-    first, settled = records.linearity_errors(levels, records.run_model(parameters, records.linearity_inputs(levels),
-                                                                        driver=driver))
+    parameters = dict(IDEAL, m_gain=0.01)
+    first, settled = records.linearity_errors(levels, records.run_model(parameters, records.linearity_inputs(levels)))
     assert settled == pytest.approx([100.0, -100.0], abs=1e-6)
 
 
-def test_model_run_missing_parameter_fails(driver):
-    with pytest.raises(RuntimeError):
-        records.run_model(IDEAL[:-1], [1.0], driver=driver)
+def test_model_run_missing_parameter_fails():
+    parameters = dict(IDEAL)
+    del parameters["m_read_ns"]
+    with pytest.raises(model.FitError):
+        records.run_model(parameters, [1.0])
