@@ -118,20 +118,16 @@ its base corner.
 4. Results at every corner
 ==========================
 
-The figures in this section come from one release run of the present
-circuits, ``signoff run signoff/si_delay.toml --release`` (section 10).
-Every whole-cell bench simulated the schematic, si_core included, with
-junction areas and estimated wire loads.
-
-The whole-cell benches do not simulate the extracted si_core yet. With the
-drawn core in place the 30-sample offset read 243 nA against 200 nA (190 nA
-with another seed, 194 nA on the schematic and 195 nA by hand calculation),
-so the first-cut mirror leaves the offset row no margin, and the four mirror
-sizings tried that buy margin lose its speed. This stands in
-``signoff/pending`` as extracted_cell. The specification asks for gain
-error, THD and pedestal on extracted transistors, and no such whole-cell
-figure exists. The extracted figures that do exist are those of si_core
-alone, in section 4.4.
+The figures in this section come from two release runs of the present
+circuits, ``signoff run signoff/si_delay.toml --release`` (section 10). In
+the first every whole-cell bench simulated the schematic, si_core
+included, with junction areas and estimated wire loads. In the second
+every whole-cell bench simulated si_core as Magic extracts it from the
+drawn layout, with its wiring capacitance, and the other blocks as their
+schematics. The report of the second run lists si_bias, si_clockgen,
+si_memory and si_mirror as simulated from their SPICE netlists and names
+no such note for si_core. The circuits did not change between the two
+runs.
 
 Figures in bold miss their limit. Every row with a missed figure stands in
 ``signoff/pending`` with its figures and its reason, and the reasons and the
@@ -141,92 +137,126 @@ design review record. A dash marks a corner at which the row is not run.
 4.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are given in the following table, on the
-schematic. Gain error is given for the positive and the negative step, and
-loop margin for memory A and memory B.
+The rows of the specification are given in the following table, with the
+schematic and the extracted si_core on two lines. Gain error is given for
+the positive and the negative step.
+
+====================  ===============  =========  =========  =========  =========  =========  =========
+Row                   Limit            si_core    tt         ss_cold    ff_hot     sf_cold    fs_hot
+====================  ===============  =========  =========  =========  =========  =========  =========
+function_tt           at most 500 nA   schematic  33.4       -          -          -          -
+\                                      extracted  81.6       -          -          -          -
+function              at most 500 nA   schematic  33.4       **769.8**  486.1      260.9      **524.6**
+\                                      extracted  81.6       **875.4**  498.3      338.8      **531.7**
+gain_error, +10 uA    -2 to +2 %       schematic  -0.41      **+2.60**  **-4.66**  **-2.44**  **-5.10**
+\                                      extracted  -0.91      +0.61      **-4.76**  **-2.95**  **-5.15**
+gain_error, -10 uA    -2 to +2 %       schematic  -0.29      **-3.45**  -1.66      **-2.72**  -1.49
+\                                      extracted  -0.76      **-6.06**  -1.90      **-3.46**  -1.72
+thd                   at most -45 dBc  schematic  -64.0      **-34.8**  -46.3      -51.5      **-43.8**
+\                                      extracted  -64.9      **-33.6**  -47.1      -51.0      **-44.4**
+thd_stretch           at most -55 dBc  schematic  -64.0      -          -          -          -
+\                                      extracted  -64.9      -          -          -          -
+pedestal              at most 200 nA   schematic  5.1        57.7       12.0       20.8       9.5
+\                                      extracted  6.6        44.6       15.0       29.6       11.8
+offset_sigma          at most 200 nA   schematic  151.5      -          -          -          -
+\                                      extracted  185.0      -          -          -          -
+power                 at most 300 uW   schematic  187.0      -          -          -          -
+\                                      extracted  187.4      -          -          -          -
+model_agreement       at most 0.2 pp   schematic  0.18       -          -          -          -
+\                                      extracted  0.12       -          -          -          -
+====================  ===============  =========  =========  =========  =========  =========  =========
+
+The noise and loop benches hold si_memory and si_mirror as schematics and
+no si_core, so both runs gave the same figures, which are given in the
+following table.
 
 ====================  ===============  =========  =========  =========  =========  =========
 Row                   Limit            tt         ss_cold    ff_hot     sf_cold    fs_hot
 ====================  ===============  =========  =========  =========  =========  =========
-function_tt           at most 500 nA   33.4       -          -          -          -
-function              at most 500 nA   33.4       **769.8**  486.1      260.9      **524.6**
-gain_error, +10 uA    -2 to +2 %       -0.41      **+2.60**  **-4.66**  **-2.44**  **-5.10**
-gain_error, -10 uA    -2 to +2 %       -0.29      **-3.45**  -1.66      **-2.72**  -1.49
-thd                   at most -45 dBc  -64.0      **-34.8**  -46.3      -51.5      **-43.8**
-thd_stretch           at most -55 dBc  -64.0      -          -          -          -
-pedestal              at most 200 nA   5.1        57.7       12.0       20.8       9.5
-offset_sigma          at most 200 nA   151.5      -          -          -          -
-power                 at most 300 uW   187.0      -          -          -          -
 noise                 at most 50 nA    **55.2**   -          -          -          -
 loop_stability, A     at least 45 deg  71.2       51.3       83.0       64.0       82.6
 loop_stability, B     at least 45 deg  70.6       51.3       82.9       63.6       82.4
-model_agreement       at most 0.2 pp   0.18       -          -          -          -
 ====================  ===============  =========  =========  =========  =========  =========
 
-The offset is the sigma of 30 fixed-seed mismatch samples at tt. The noise
-figure is an estimate from .noise (section 6). thd_stretch is a stretch
-row, printed and gating nothing. The 30-sample offset depends on the order
-in which the mismatch is drawn, which moved when the mirror got its own
-bias lines, and it read 194.2 nA before that. The hand calculation gives
-195 nA (memory operating window record, section 5), so the row has no
-margin. model_agreement compares the model with the schematic cell
-(section 8). Its figure, and model_gain_error's in section 4.2, come from
-``signoff sim signoff/si_delay.toml model --corner tt``, run after the
-release run, once the model bench took the memories' block runs from
-si_core (design notes, note 17). The release run read 0.23 pp there.
+The offset is the sigma of 30 fixed-seed mismatch samples at tt. The
+specification sets it on the schematic, and signoff holds it on the
+extracted cell as well. The 30-sample figure depends on the order in which
+the mismatch is drawn, which differs between the two netlists, and the hand
+calculation gives 195 nA (memory operating window record, section 5), so
+the row has no margin (``signoff/pending``, offset_margin). The noise figure
+is an estimate from .noise (section 6). thd_stretch is a stretch row,
+printed and gating nothing. model_agreement compares the model with the
+cell of the same run (section 8). On the schematic it comes from
+``signoff sim signoff/si_delay.toml model --corner tt``, run after the first
+release run once the model bench took the memories' block runs from
+si_core (the first release run read 0.23 pp), and on the extracted cell
+from the second release run.
 
 4.2 Own rows
 ------------
 
 The own rows of the project, which hold the operating window of the
-memory, the clocks and the mirror, are given in the following table, on the
-schematic. gain_error_tt is the gain error row at tt alone, which the hold
+memory, the clocks and the mirror, are given in the following table. The
+window, clock and mirror benches simulate si_memory, si_clockgen and
+si_mirror as schematics, and both release runs gave the same figures for
+them. gain_error_tt is the gain error row at tt alone, which the hold
 capacitor fault fails, and model_gain_error is the model's own gain error
 at tt (the worse of the two steps), which the same fault fails through the
-model bench.
+model bench. Both are given on the extracted si_core, with the schematic's
+figures in parentheses.
 
-=====================  ================  ==========  ==========  ==========  ==========  ==========
-Row                    Limit             tt          ss_cold     ff_hot      sf_cold     fs_hot
-=====================  ================  ==========  ==========  ==========  ==========  ==========
-window_switch          at most 15 kohm   11.8        **101.3**   3.1         **28.2**    4.2
-window_gm              at least 110 uS   130.4       147.1       **100.7**   148.0       **102.0**
-window_conductance     at most 0.065 %   **0.158**   **2.44**    **0.129**   **1.55**    **0.111**
-window_saturation      at least 0.05 V   **0.0497**  **-0.050**  0.060       **-0.029**  0.063
-window_mirror_level    at least 0.05 V   **-0.021**  **-0.092**  **-0.069**  **-0.063**  **-0.092**
-window_input_drop      at most 50 mV     36.4        **167.2**   8.7         **102.6**   11.4
-gain_error_tt, +10 uA  -2 to +2 %        -0.41       -           -           -           -
-gain_error_tt, -10 uA  -2 to +2 %        -0.29       -           -           -           -
-model_gain_error       -2 to +2 %        -0.23       -           -           -           -
-clock_overlap          at least 0.3 ns   0.452       0.555       0.456       0.491       0.494
-clock_overlap_max      at most 0.6 ns    0.458       0.558       0.463       0.500       0.500
-clock_gap              at least 0.2 ns   0.382       0.557       0.315       0.400       0.393
-clock_skew             at most 50 ps     17.0        20.9        6.9         39.8        31.1
-clock_edge_min         at least 0.1 ns   0.221       0.344       0.189       0.269       0.204
-clock_edge_max         at most 0.5 ns    0.312       0.456       0.241       0.387       0.314
-mirror_settling        at most 3 ns      2.71        2.44        **4.43**    2.33        **4.22**
-=====================  ================  ==========  ==========  ==========  ==========  ==========
+=====================  ================  ===============  ==========  ==========  ==========  ==========
+Row                    Limit             tt               ss_cold     ff_hot      sf_cold     fs_hot
+=====================  ================  ===============  ==========  ==========  ==========  ==========
+window_switch          at most 15 kohm   11.8             **101.3**   3.1         **28.2**    4.2
+window_gm              at least 110 uS   130.4            147.1       **100.7**   148.0       **102.0**
+window_conductance     at most 0.065 %   **0.158**        **2.44**    **0.129**   **1.55**    **0.111**
+window_saturation      at least 0.05 V   **0.0497**       **-0.050**  0.060       **-0.029**  0.063
+window_mirror_level    at least 0.05 V   **-0.021**       **-0.092**  **-0.069**  **-0.063**  **-0.092**
+window_input_drop      at most 50 mV     36.4             **167.2**   8.7         **102.6**   11.4
+gain_error_tt, +10 uA  -2 to +2 %        -0.91 (-0.41)    -           -           -           -
+gain_error_tt, -10 uA  -2 to +2 %        -0.76 (-0.29)    -           -           -           -
+model_gain_error       -2 to +2 %        -0.78 (-0.23)    -           -           -           -
+clock_overlap          at least 0.3 ns   0.452            0.555       0.456       0.491       0.494
+clock_overlap_max      at most 0.6 ns    0.458            0.558       0.463       0.500       0.500
+clock_gap              at least 0.2 ns   0.382            0.557       0.315       0.400       0.393
+clock_skew             at most 50 ps     17.0             20.9        6.9         39.8        31.1
+clock_edge_min         at least 0.1 ns   0.221            0.344       0.189       0.269       0.204
+clock_edge_max         at most 0.5 ns    0.312            0.456       0.241       0.387       0.314
+mirror_settling        at most 3 ns      2.71             2.44        **4.43**    2.33        **4.22**
+=====================  ================  ===============  ==========  ==========  ==========  ==========
 
-The own rows between the locked corners are given in the following table,
-on the schematic.
+The own rows between the locked corners are given in the following table.
+function_fs_cold holds the whole cell, and its figure is given for both
+netlists of si_core.
 
-========================  ================  ==================  =========
+========================  ================  ==================  ====================
 Row                       Limit             Condition           Figure
-========================  ================  ==================  =========
+========================  ================  ==================  ====================
 window_switch_fs_cold     at most 15 kohm   fs, -40 C, 1.08 V   **50.8**
-function_fs_cold          at most 500 nA    fs, -40 C, 1.08 V   **639.9**
+function_fs_cold          at most 500 nA    fs, -40 C, 1.08 V   490.4 (**639.9**)
 clock_overlap_ff_cold     at least 0.3 ns   ff, -40 C, 1.32 V   0.303
 clock_overlap_max_ff_low  at most 0.6 ns    ff, 125 C, 1.08 V   0.593
-========================  ================  ==================  =========
+========================  ================  ==================  ====================
+
+function_fs_cold meets its limit on the extracted si_core, by 9.6 nA, and
+is no longer listed in ``signoff/pending``. window_switch_fs_cold, which
+holds the cause of that case, is still missed.
 
 4.3 Planted faults
 ------------------
 
-The same run applied the three faults of this configuration, each to a
-copy of the project, and all three were caught. The hold capacitor removed
-from si_memory gave a tt gain error of +8.74% and +8.92% (gain_error_tt),
-and through the model bench a model gain error of +9.28% and +9.36%
-(model_gain_error). Memory A's PMOS gate switch on p1e gave a tt pattern
-error of 9584 nA (function_tt).
+Each release run applied the faults of its configuration, each to a copy
+of the project, and every fault was caught in both. The figures of the
+second run, on the extracted si_core, are given first. The hold capacitor
+removed from si_memory and from the layout of si_core gave a tt gain error
+of -16.90% and -13.76% (gain_error_tt), and through the model bench a model
+gain error of -19.58% and -13.74% (model_gain_error), where the schematic
+had given +8.74% and +8.92%, and +9.28% and +9.36%. Memory A's PMOS gate
+switch on p1e gave a tt pattern error of 9676 nA (function_tt), against
+9584 nA on the schematic. The p1 line routed along memory A's gate net in
+the layout of si_core, which only the second run carries, gave a pedestal
+of 2222 to 2632 nA over the five corners (pedestal), 2632 nA at tt.
 
 4.4 Drawn si_core
 -----------------
@@ -268,12 +298,13 @@ the following table.
 ====================  ==============  ========================================
 Figure                tt              Source
 ====================  ==============  ========================================
-Power without iref    187.0 uW        zero bench, release run
+Power without iref    187.4 uW        zero bench, second release run
 Power with iref       not available   the zero bench measures vdd alone
 ====================  ==============  ========================================
 
-A 10 uA reference drawn from vdd would add 12 uW at 1.20 V, about
-199.0 uW in all, which is arithmetic and not a run. The power row is held
+The release run on the schematic gave 187.0 uW. A 10 uA reference drawn
+from vdd would add 12 uW at 1.20 V, about 199.4 uW in all, which is
+arithmetic and not a run. The power row is held
 at tt only, so no figure exists at the other corners.
 
 6. Noise
@@ -318,9 +349,9 @@ of the noise power.
 
 .. image:: step_response.png
 
-The pin currents of the step bench at tt on the schematic, from ``signoff
-sim signoff/si_delay.toml step --corner tt --samples 0`` as ``make
-datasheet-plots`` runs it, show a +10 uA and a -10 uA input step returning
+The pin currents of the step bench at tt with the extracted si_core, from
+``signoff sim signoff/si_delay.toml step --corner tt --samples 0`` as
+``make datasheet-plots`` runs it, show a +10 uA and a -10 uA input step returning
 inverted one clock later, with the sample windows marked. The switching
 spikes, which reach about 55 uA, are clipped at 13 uA.
 
@@ -329,8 +360,8 @@ spikes, which reach about 55 uA, are clipped at 13 uA.
 
 .. image:: output_spectrum.png
 
-The spectrum of the 128 output samples of the thd bench at tt on the
-schematic, from ``signoff sim signoff/si_delay.toml thd --corner tt
+The spectrum of the 128 output samples of the thd bench at tt with the
+extracted si_core, from ``signoff sim signoff/si_delay.toml thd --corner tt
 --samples 0`` as ``make datasheet-plots`` runs it, shows the 8 uA sine at
 1.094 MHz and harmonics 2 to 9 folded into the band.
 
@@ -389,8 +420,9 @@ bias lines, holding into the load memory's level. The bench then runs the
 model and the step deck on the whole cell and prints both gain errors.
 
 The parameters at each corner are given in the following table, from
-``signoff sim signoff/si_delay.toml model --corner CORNER`` on the
-schematic. A and B share gm and C, which come from the same memory run.
+``signoff sim signoff/si_delay.toml model --corner CORNER`` with the
+extracted si_core, run after the second release run on the same circuits.
+A and B share gm and C, which come from the same memory run.
 
 =================  ==========  ==========  ==========  ==========  ==========
 Parameter          tt          ss_cold     ff_hot      sf_cold     fs_hot
@@ -398,21 +430,28 @@ Parameter          tt          ss_cold     ff_hot      sf_cold     fs_hot
 gm (uS)            192.3       215.9       138.9       217.3       143.5
 C (fF)             393.8       432.1       355.7       393.7       394.1
 ts A (ns)          23.80       23.40       23.87       23.67       23.74
-ts B (ns)          23.67       23.23       23.74       23.64       23.50
+ts B (ns)          23.66       23.23       23.75       23.65       23.49
 g_loss A           0.00118     0.01419     0.00235     0.00536     0.00193
 g_loss B           0.00199     0.01176     0.00467     0.00543     0.00471
-q_ped A (nA)       -0.88       -13.42      -27.36      +24.14      -26.82
-q_ped B (nA)       -1.47       +15.47      -12.35      +16.20      -18.26
-q_lin A            +0.00136    +0.01327    -0.00072    -0.00119    -0.00091
-q_lin B            +0.00150    +0.01788    -0.00079    +0.00031    -0.00105
-q_quad A (1/uA)    +1.8e-5     -7.1e-4     +3.6e-5     +4.3e-4     +9.4e-5
-q_quad B (1/uA)    +6.5e-5     -9.7e-4     +1.0e-4     +3.7e-4     +3.0e-4
+q_ped A (nA)       -24.20      -45.36      -40.35      -9.98       -37.04
+q_ped B (nA)       -27.40      -13.58      -21.99      -27.50      -26.15
+q_lin A            -0.00177    -0.00748    -0.00311    -0.00531    -0.00302
+q_lin B            -0.00048    +0.00841    -0.00199    -0.00249    -0.00210
+q_quad A (1/uA)    -4.1e-5     -8.5e-5     -2.1e-5     +3.5e-4     +3.6e-5
+q_quad B (1/uA)    +5.3e-5     -8.5e-4     +8.1e-5     +1.9e-4     +2.7e-4
 m_gain             -0.00086    -0.01760    +0.00151    -0.00603    +0.01659
 m_off (nA)         -0.22       -35.90      -5.29       -16.18      -46.11
 tau_m rise (ns)    3.19        2.23        5.99        1.95        7.73
 tau_m fall (ns)    3.57        3.85        3.40        3.53        3.47
 t_read (ns)        23.66       23.48       23.72       23.53       23.72
 =================  ==========  ==========  ==========  ==========  ==========
+
+The injected charge of A and B (q_ped, q_lin and q_quad) and their sampling
+times come from the extracted si_core and moved with its wiring, while gm,
+C, the held loss and the mirror's terms come from the schematic blocks and
+read as in the schematic runs before. On the schematic si_core the tt
+column read -0.88 and -1.47 nA for q_ped and +0.00136 and +0.00150 for
+q_lin.
 
 The model's gain error and the cell's are compared in the following table,
 from the same runs. The cell's figures are given for the +10 and the
@@ -421,54 +460,59 @@ from the same runs. The cell's figures are given for the +10 and the
 ===============  ================  ================  ==========
 Corner           Model (%)         Cell (%)          Agreement
 ===============  ================  ================  ==========
-tt               -0.23 to -0.21    -0.41, -0.29      0.18 pp
-ss_cold          -1.74 to -1.02    +2.60, -3.45      3.62 pp
-ff_hot           -2.68 to -0.75    -4.66, -1.66      1.98 pp
-sf_cold          -1.95 to -1.70    -2.44, -2.72      0.76 pp
-fs_hot           -4.14 to +0.83    -5.10, -1.49      2.32 pp
+tt               -0.78 to -0.67    -0.91, -0.76      0.12 pp
+ss_cold          -5.15 to -3.51    +0.61, -6.06      4.12 pp
+ff_hot           -3.06 to -1.07    -4.76, -1.90      1.70 pp
+sf_cold          -2.73 to -2.29    -2.95, -3.46      0.74 pp
+fs_hot           -4.46 to +0.54    -5.15, -1.72      2.25 pp
 ===============  ================  ================  ==========
 
-The specification holds the agreement at tt only, where it is met. Away
-from tt the block runs miss part of what the cell does, and the model is
-not used there. At ss_cold the gate switch sits in its dead zone and the
-cell's error changes sign between the two steps, which the model does not
-carry, and at the hot corners the mirror's rising time constant reaches
-6 to 8 ns. The hold capacitor fault moves the model with the cell.
-On a copy without the cap_cmim the model reads +9.28% and +9.36% at tt
-(release run, section 4.3).
+The specification holds the agreement at tt only, where it is met on the
+extracted si_core (0.18 pp on the schematic). Away from tt the block runs
+miss part of what the cell does, and the model is not used there. At
+ss_cold the gate switch sits in its dead zone and the cell's error changes
+sign between the two steps, which the model does not carry, and at the hot
+corners the mirror's rising time constant reaches 6 to 8 ns. The hold
+capacitor fault moves the model with the cell. On a copy without the
+cap_cmim the model reads -19.58% and -13.74% at tt (second release run,
+section 4.3).
 
 8.1 Long records
 ----------------
 
 Records too long for a transistor run use the model with the parameters
 of the model bench at tt (``make model-linearity`` and ``make
-model-spectrum``, recorded in ``runs/``). Their figures are given in the
-following table, each beside the one point of the cell that was run with
-it.
+model-spectrum``, recorded in ``runs/``), run with the extracted si_core in
+the model bench and in the cell's runs beside them. Their figures are given
+in the following table, each beside the one point of the cell that was run
+with it.
 
 ==========================================  =============  ================
-Figure                                      Model          Cell, schematic
+Figure                                      Model          Cell, extracted
 ==========================================  =============  ================
-Error of the first sample at +10 uA, size   21.8 nA        33.4 nA
-Error of the first sample at -10 uA, size   21.3 nA        26.3 nA
-Gain error of the settled transfer          -0.21%
-Bow from a straight line, -10 to +10 uA     1.3 nA
-THD, 4096 samples, 1.0986 MHz               -86.4 dBc      -64.0 dBc
-THD, 4096 samples, 3.0518 MHz               -86.4 dBc
-SNDR, 4096 samples, 1.0986 MHz              40.2 dB
-SNDR, 4096 samples, 3.0518 MHz              40.3 dB
+Error of the first sample at +10 uA, size   74.7 nA        77.1 nA
+Error of the first sample at -10 uA, size   70.1 nA        78.1 nA
+Gain error of the settled transfer          -0.72%
+Bow from a straight line, -10 to +10 uA     4.3 nA
+THD, 4096 samples, 1.0986 MHz               -72.9 dBc      -64.9 dBc
+THD, 4096 samples, 3.0518 MHz               -72.9 dBc
+SNDR, 4096 samples, 1.0986 MHz              40.1 dB
+SNDR, 4096 samples, 3.0518 MHz              40.2 dB
 ==========================================  =============  ================
 
 The linearity record holds each level from -10 to +10 uA in 0.5 uA steps
 for four periods, from zero and back. The cell's figures come from the
 pattern bench at tt, whose +10 and -10 uA samples each follow a jump, and
-the model's figures are 11.6 nA and 5.0 nA under the cell's. The cell's THD comes
-from the thd bench at tt, 128 samples at 1.094 MHz. The model's THD is
-22 dB under the cell's, because it carries only the quadratic term of the
-injected charge, at both tones alike, so the model's spectrum does not
-stand for the cell's distortion. The SNDR adds white samples of the
-55.2 nA noise estimate (section 6) with a fixed seed to the model's
-output, because the model carries no noise, and that noise sets it.
+the model's figures are 2.4 nA and 8.0 nA under the cell's. The cell's THD
+comes from the thd bench at tt, 128 samples at 1.094 MHz. The model's THD
+is 8 dB under the cell's, because it carries only the quadratic term of
+the injected charge, at both tones alike, so the model's spectrum does not
+stand for the cell's distortion. The SNDR adds white samples of the 55.2
+nA noise estimate (section 6) with a fixed seed to the model's output,
+because the model carries no noise, and that noise sets it. On the
+schematic si_core the same records gave a model THD of -86.4 dBc against
+the cell's -64.0 dBc, and first-sample errors of 21.8 and 21.3 nA against
+33.4 and 26.3 nA.
 
 9. Changes from the published 0.25 um design
 ============================================
@@ -588,16 +632,22 @@ set a signal ratio.
 10. Release check
 =================
 
-``signoff run signoff/si_delay.toml --release`` was run once on the present
-circuits, on the schematic, with the model bench as it then was. It
-ended in SIGNOFF FAIL, because a release admits no open item, and 15 of
-the 29 row items passed. The lock check
-passed, and all three faults of the configuration were caught. The rows
-that failed are the rows that stand in ``signoff/pending``, with the
-figures of section 4: function, gain_error, thd, noise, model_agreement
-(0.23 pp in that run, met since as section 4.1 says), the six window rows of the memory, window_switch_fs_cold, mirror_settling
-and function_fs_cold. None carries out_of_reach, so none may stand at a
-release. The attempts recorded against each are listed in note 13 and
-note 17 of the design notes. The pending keys that are not rows
-(regulated_gate_memory, extracted_cell, fault_layout_cell, relation_cold
-and crossing_misses) keep the cell from a release as well.
+``signoff run signoff/si_delay.toml --release`` was run twice on the present
+circuits, first with the schematic si_core and then with the extracted
+si_core in every whole-cell bench. Both ended in SIGNOFF FAIL, because a
+release admits no open item. The lock check passed in both, and every
+fault of the configuration was caught, three in the first run and four in
+the second, which adds the layout fault.
+
+In the first run 15 of the 29 row items passed, and model_agreement (0.23
+pp, met since as section 4.1 says) and function_fs_cold were among those
+that failed. In the second run 17 of 30 items passed. The rows that failed
+there are function, gain_error, thd, noise, the six window rows of the
+memory, window_switch_fs_cold and mirror_settling, with the figures of
+section 4. The one further item reported that function_fs_cold, met on the
+extracted cell, still stood in ``signoff/pending``, and its row was removed
+after the run. None of the failed rows carries out_of_reach, so none may
+stand at a release. The attempts recorded against each are listed in note
+13, note 15 and note 17 of the design notes. The pending keys that are not
+rows (regulated_gate_memory, relation_cold, crossing_misses and
+offset_margin) keep the cell from a release as well.

@@ -157,8 +157,9 @@ reviewer outside the design.
    loop margin with real loads was 33 to 47 degrees, and the noise at tt
    70 to 77 nA (design review R21 to R29).
 
-The rows below stay in ``signoff/pending`` with the first cut's figures.
-Each was missed in the attempts named beside it.
+The rows below stay in ``signoff/pending`` with the first cut's figures,
+on the extracted si_core where the row holds the whole cell. Each was
+missed in the attempts named beside it.
 
 =======================  ===============================================
 Row                      Attempts
@@ -168,6 +169,7 @@ gain_error               1 to 4 above, the hot corners in 1, 3 and 4
 noise                    note 2, note 9, and the stacks of R20 and R27
 window_switch            1 to 3 above, and the bootstrap of attempt 4,
                          which is not built
+window_switch_fs_cold    as window_switch
 window_conductance       note 8
 window_gm                first cut, attempt 3 (75 uS), attempt 4
                          (107 uS)
@@ -188,17 +190,17 @@ gives 0.30 ns there and 0.59 ns at the other end, ff at 125 C and 1.08 V
 (``signoff sim`` clockgen, schematic). Both crossings are now own rows,
 clock_overlap_ff_cold and clock_overlap_max_ff_low.
 
-15. Offset of the extracted cell over its limit
+15. Offset of the extracted cell without margin
 ===============================================
 
-With the drawn si_core in every whole-cell bench, the offset row read
-242.96 nA over its 30 fixed-seed samples (``signoff run``, extracted
-si_core), where the schematic had read 194 nA. The per-sample values of
-the two runs do not track each other, because the extracted netlist draws
-its mismatch in another order, and the same extracted cell read 190 nA
-with the seed set to 2 (``signoff sim`` zero, 30 samples). The hand
-calculation of section 5 of the operating window record gives 195 nA, so
-the cell has no margin and the 30-sample figure falls either side of the
+With the drawn si_core first placed in every whole-cell bench, the offset
+row read 242.96 nA over its 30 fixed-seed samples (``signoff run``,
+extracted si_core), where the schematic had read 194 nA. The per-sample
+values of the two runs do not track each other, because the extracted
+netlist draws its mismatch in another order, and the same extracted cell
+read 190 nA with the seed set to 2 (``signoff sim`` zero, 30 samples). The
+hand calculation of section 5 of the operating window record gives 195 nA,
+so the cell has no margin and the 30-sample figure falls either side of the
 limit by chance.
 
 Three mirror sizings were tried against the 150 nA aim, each in the mirror
@@ -216,11 +218,34 @@ first-cut mirror cannot buy offset margin without losing its speed, and a
 regulating stage in front of a larger pair did not help either (design
 review R26), so the pair stays at 2.5/3 um.
 
-Until then the whole-cell benches keep the schematic si_core, with its
-estimated wire loads, and the drawn si_core is signed off in its own
-configuration (``signoff/si_core.toml``), where its extracted netlist meets
-both of its rows. The LVS netlists are the schematics less their wire-load
-capacitors, written by ``make layout``.
+A fifth attempt took the pair to PMOS, whose threshold mismatch is 2.2 mV
+um against 3.9 mV um. A 4.4/1.7 um PMOS pair has the gate capacitance and
+about the gm of the NMOS pair (58 fF and 43 uS at 5 uA, against 53 fF and
+48 uS), so it keeps the time constant and gives 91 nA by hand calculation,
+and about 116 nA for the whole mirror with NMOS sources of the present
+area. Its input level is the supply less the pair's source-gate voltage,
+which was taken from operating points of the diode alone in a plain
+ngspice deck outside the project. At ss_cold it is 0.23 V at 25 uA, when B
+carries 30 uA and its cascode needs about 0.4 V, and at ff_hot the
+supply less that level is 0.47 V at 5 uA, where J of B needs about 0.69 V.
+Both ends fall further outside B's drain window than the NMOS mirror's,
+so the PMOS pair was not built.
+
+After the mirror moved to its own bias lines (note 17) the mismatch is
+drawn in another order again, and the extracted cell read 185.0 nA over the
+30 samples (``signoff sim signoff/si_delay.toml zero --corner tt --samples
+30``, extracted si_core), and 171.1 nA on the copy with the layout fault,
+whose core differs only in the p1 line. The whole-cell benches now
+simulate the extracted si_core, and the offset row is met on it. The hand
+calculation still gives 195 nA against the 150 nA aim, so a change that
+moves the draw order can carry the 30-sample figure over 200 nA. The aim
+stands in ``signoff/pending`` as offset_margin.
+
+The drawn si_core is also signed off in its own configuration
+(``signoff/si_core.toml``). The LVS netlists of si_core and si_memory are
+the schematics less their wire-load capacitors, written by ``make layout``.
+The window, relation, loop, noise and mirror benches reach si_memory and
+si_mirror as schematics, with their estimated wire loads.
 
 16. Circuit faults not seen on the drawn core
 =============================================
@@ -276,6 +301,12 @@ bench at tt on the schematic.
 A and B still share vbp and vcp inside the drawn si_core, whose ports
 would change if they were split.
 
+With the extracted si_core in the cell and in the si_core run, the model
+reads -0.78% and -0.67% against the cell's -0.91% and -0.76%, an agreement
+of 0.12 pp (``signoff sim signoff/si_delay.toml model --corner tt``,
+extracted si_core). The wiring of the drawn core adds about 0.5% of loss to
+both.
+
 At the other corners the split moved the missed rows both ways
 (``signoff run signoff/si_delay.toml --release`` against the CI run
 before it, both on the schematic). The worst gain error at fs_hot went
@@ -291,7 +322,8 @@ the cell, so that their coupling through vbp and vcp is inside the block
 runs. A samples the fixture's source and holds into B's input gate, and B
 holds through a 10 ohm switch into an ideal source at the mirror's input
 level. The current that A passes to B is read from the channel currents
-of B's input gate, so this run needs the schematic of si_core. The gate
+of B's input gate, found by name in the schematic and by their nets in the
+extracted netlist (the devices gated by p2 and p2b between da and db). The gate
 capacitance, gm and held loss still come from one si_memory, and the
 mirror keeps its own run on vbpm and vcpm. The model reads -0.23% and
 -0.21% for the +10 and -10 uA steps against the cell's -0.41% and -0.29%,

@@ -106,16 +106,18 @@ fix is decided but the circuit does not carry it yet.
      - Faults that break the A/B symmetry or that extraction sees.
      - Faults gate_switch_phase (function_tt) and no_hold_capacitor
        (gain_error_tt), which patch the schematic and the layout, and
-       layout_clock_on_gate (core_pedestal of the extracted si_core in its
-       own configuration).
+       layout_clock_on_gate (pedestal of the whole cell with the
+       extracted si_core, and core_pedestal in si_core's own
+       configuration).
    * - C1
      - Fast NMOS with slow PMOS at -40 C and 1.08 V lowers the gate level
        while the PMOS switch still needs 0.60 V. No locked corner holds
        this case.
      - serious
      - The crossing is added to the switch map and to the own rows.
-     - Own rows window_switch_fs_cold and function_fs_cold. Still open
-       (50.8 kohm and 633 nA), listed in signoff/pending.
+     - Own rows window_switch_fs_cold and function_fs_cold. The pattern
+       meets 500 nA on the extracted cell (490.4 nA, release run), the
+       switch is still open at 50.8 kohm and listed in signoff/pending.
    * - C2
      - A boosted early phase alone leaves the input and mirror gates in
        the dead zone, so the drains move with the signal.

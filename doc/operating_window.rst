@@ -43,18 +43,18 @@ mirror is B's J and cascode together with the mirror's input sources while
 the mirror carries 25 uA, and the memory cascode is the regulated NMOS
 cascode at 30 uA. Margins below 50 mV miss the window.
 
-===============  =======  =======  =======  ============  ============
-Corner           J at     J at     Memory   NMOS switch   PMOS switch
-                 30 uA    mirror   cascode  10 / 30 uA    10 / 30 uA
-===============  =======  =======  =======  ============  ============
-tt               +0.050   -0.021   +0.040   +0.17 / +0.05 -0.02 / +0.10
-ss_cold          -0.050   -0.091   +0.147   -0.11 / -0.22 -0.01 / +0.10
-ff_hot           +0.060   -0.069   -0.123   +0.50 / +0.34 -0.01 / +0.15
-sf_cold          -0.029   -0.063   +0.124   -0.06 / -0.16 +0.05 / +0.16
-fs_hot           +0.063   -0.092   -0.099   +0.44 / +0.28 -0.08 / +0.08
-fs cold          +0.027   -0.037   +0.080   +0.06 / -0.05 -0.07 / +0.03
-ff cold          +0.045   +0.003   +0.060   +0.35 / +0.25 -0.04 / +0.07
-===============  =======  =======  =======  ============  ============
+===============  =======  =======  =======  =============  =============
+Corner           J at     J at     Memory   NMOS switch    PMOS switch
+                 30 uA    mirror   cascode  10 / 30 uA     10 / 30 uA
+===============  =======  =======  =======  =============  =============
+tt               +0.050   -0.021   +0.040   +0.17 / +0.05  -0.02 / +0.10
+ss_cold          -0.050   -0.091   +0.147   -0.11 / -0.22  -0.01 / +0.10
+ff_hot           +0.060   -0.069   -0.123   +0.50 / +0.34  -0.01 / +0.15
+sf_cold          -0.029   -0.063   +0.124   -0.06 / -0.16  +0.05 / +0.16
+fs_hot           +0.063   -0.092   -0.099   +0.44 / +0.28  -0.08 / +0.08
+fs cold          +0.027   -0.037   +0.080   +0.06 / -0.05  -0.07 / +0.03
+ff cold          +0.045   +0.003   +0.060   +0.35 / +0.25  -0.04 / +0.07
+===============  =======  =======  =======  =============  =============
 
 Three faults show in these figures. At 1.08 V and -40 C no switch half has
 overdrive over the whole range, and J has no room at 30 uA. At the hot
@@ -128,17 +128,17 @@ an rppd resistor). These runs are trial runs and are not kept in the
 project. They gave the figures in the following table, over the 10 to
 30 uA range of the memory.
 
-===============  ==========  ============  =========  ==========  ==========
-Corner           Drain       Memory gate   J margin   Gate switch Input gate
-===============  ==========  ============  =========  ==========  ==========
-tt               0.28-0.29   0.49-0.63 V   +0.51 V    5.1-7.6 k   0.13 k
-ss_cold          0.30        0.56-0.68 V   +0.43 V    9.0-17 k    0.27 k
-ff_hot           0.27-0.28   0.41-0.60 V   +0.58 V    4.4-5.4 k   0.11 k
-sf_cold          0.27-0.28   0.53-0.65 V   +0.45 V    6.6-9.5 k   0.21 k
-fs_hot           0.29-0.30   0.43-0.62 V   +0.54 V    4.9-6.9 k   0.12 k
-fs cold          0.27-0.28   0.48-0.59 V   +0.45 V    4.3-6.3 k   0.17 k
-ff cold          0.26        0.45-0.57 V   +0.70 V    3.8-4.9 k   0.09 k
-===============  ==========  ============  =========  ==========  ==========
+===============  ==========  ============  =========  ===========  ==========
+Corner           Drain       Memory gate   J margin   Gate switch  Input gate
+===============  ==========  ============  =========  ===========  ==========
+tt               0.28-0.29   0.49-0.63 V   +0.51 V    5.1-7.6 k    0.13 k
+ss_cold          0.30        0.56-0.68 V   +0.43 V    9.0-17 k     0.27 k
+ff_hot           0.27-0.28   0.41-0.60 V   +0.58 V    4.4-5.4 k    0.11 k
+sf_cold          0.27-0.28   0.53-0.65 V   +0.45 V    6.6-9.5 k    0.21 k
+fs_hot           0.29-0.30   0.43-0.62 V   +0.54 V    4.9-6.9 k    0.12 k
+fs cold          0.27-0.28   0.48-0.59 V   +0.45 V    4.3-6.3 k    0.17 k
+ff cold          0.26        0.45-0.57 V   +0.70 V    3.8-4.9 k    0.09 k
+===============  ==========  ============  =========  ===========  ==========
 
 The gate switch figures are for a 0.15/0.13 um NMOS at 1.45 V and a
 0.3/0.13 um PMOS. Without the boost, even a 0.3/1.5 um switch has 12 to
@@ -241,18 +241,18 @@ references in these trial runs. The following table gives the levels and
 the smallest saturation margin of each device over an input of -10 to
 +10 uA, with the gate switch closed.
 
-===============  =====  =========  ======  ======  ======  ======  ======
-Corner           Drain  Gate       Memory  Cascode J       Fold    Gm at
-                        range      device                  source  10 uA
-===============  =====  =========  ======  ======  ======  ======  ======
-tt               0.54   0.48-0.59  +0.095  +0.071  +0.353  +0.174  127 uS
-ss_cold          0.54   0.57-0.67  +0.120  +0.102  +0.275  +0.079  139 uS
-ff_hot           0.55   0.37-0.50  +0.055  +0.028  +0.419  +0.260  109 uS
-sf_cold          0.54   0.54-0.64  +0.119  +0.100  +0.276  +0.081  139 uS
-fs_hot           0.54   0.39-0.52  +0.053  +0.030  +0.412  +0.256  107 uS
-fs cold          0.54   0.48-0.58  +0.121  +0.098  +0.273  +0.081  139 uS
-ff cold          0.54   0.46-0.55  +0.120  +0.095  +0.517  +0.323  146 uS
-===============  =====  =========  ======  ======  ======  ======  ======
+===============  =====  =========  ======  =======  ======  ======  ======
+Corner           Drain  Gate       Memory  Cascode  J       Fold    Gm at
+                        range      device                   source  10 uA
+===============  =====  =========  ======  =======  ======  ======  ======
+tt               0.54   0.48-0.59  +0.095  +0.071   +0.353  +0.174  127 uS
+ss_cold          0.54   0.57-0.67  +0.120  +0.102   +0.275  +0.079  139 uS
+ff_hot           0.55   0.37-0.50  +0.055  +0.028   +0.419  +0.260  109 uS
+sf_cold          0.54   0.54-0.64  +0.119  +0.100   +0.276  +0.081  139 uS
+fs_hot           0.54   0.39-0.52  +0.053  +0.030   +0.412  +0.256  107 uS
+fs cold          0.54   0.48-0.58  +0.121  +0.098   +0.273  +0.081  139 uS
+ff cold          0.54   0.46-0.55  +0.120  +0.095   +0.517  +0.323  146 uS
+===============  =====  =========  ======  =======  ======  ======  ======
 
 The sampling loop, broken at the memory gate and measured by double
 injection, crosses over at 44 to 112 MHz with 50 to 68 degrees of margin
@@ -395,12 +395,13 @@ Total of the mirror                    195 nA       140 nA
 ===========================  ========  ===========  ===========
 
 The 195 nA agrees with the 194 nA that the offset row measured over 30
-samples, so the rest of the cell (the A and B residual and the mirror's
-regulating amplifiers) adds little. A 30-sample sigma is uncertain by about
-13%, so the cell aims at 150 nA by hand calculation. That needs a pair of
-about 15 um2 at the same gm/I. In the first cut's mirror this doubles the
-gate capacitance, and with it the input time constant, which already misses
-3 ns at the hot corners, and three sizings tried in the mirror bench all
-missed 3 ns at tt (note 15 of the design notes). In the regulating mirror
-of the chosen route the pair's gate is driven by the regulating stage, so
-the larger pair is placed there.
+samples on the schematic, so the rest of the cell (the A and B residual and
+the mirror's regulating amplifiers) adds little. A 30-sample sigma is
+uncertain by about 13%, so the cell aims at 150 nA by hand calculation.
+That needs a pair of about 15 um2 at the same gm/I. In the first cut's
+mirror this doubles the gate capacitance, and with it the input time
+constant, which already misses 3 ns at the hot corners, and four sizings
+tried in the mirror bench all missed 3 ns at tt (note 15 of the design
+notes). A PMOS pair of the same gate capacitance would give 91 nA, but its
+input level leaves B's drain window at ss_cold and ff_hot (same note). The
+aim is not met, and the extracted cell reads 185.0 nA over its 30 samples.

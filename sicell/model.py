@@ -121,11 +121,36 @@ wrdata core.txt i(VMIN) i(VHOLD) v(p1e) v(p2e) <gate>
 .endc
 """
 
-# B's input gate is read by device name, so the run needs the schematic of
-# si_core. PSP gives ids from whichever pin acts as drain and flags the
-# interchange in sdint.
-GATE_DEVICES = ("@n.xcore.xb.xin.nsg13_lv_nmos", "@n.xcore.xb.xip.nsg13_lv_pmos")
-GATE_VECTORS = tuple(f"{device}[{name}]" for device in GATE_DEVICES for name in ("ids", "sdint"))
+# B's input gate is read by device name, from whichever netlist of si_core
+# the run gets. PSP gives ids from whichever pin acts as drain and flags
+# the interchange in sdint.
+SCHEMATIC_GATE = (("xb.xin", "nmos", 1), ("xb.xip", "pmos", 1))
+DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_(nmos|pmos)\b", re.IGNORECASE)
+
+
+def input_gate_devices(netlist):
+    """B's input gate in si_core as (vector prefix, kind, sign), sign -1 where d faces B."""
+    match = re.search(r"^\.subckt\s+si_core\b(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise FitError("netlist has no si_core")
+    body = match.group(1)
+    if re.search(r"^xb\s.*\bsi_memory\b", body, re.IGNORECASE | re.MULTILINE):
+        return [(f"@n.xcore.{path}.nsg13_lv_{kind}", kind, sign) for path, kind, sign in SCHEMATIC_GATE]
+
+    # flat extracted netlist: the devices gated by p2 or p2b between da and db
+    devices = []
+    for line in body.splitlines():
+        found = DEVICE.match(line.strip())
+        if not found:
+            continue
+        name, drain, gate, source, kind = (group.lower() for group in found.groups())
+        if gate in ("p2", "p2b") and {drain, source} == {"da", "db"}:
+            devices.append((f"@n.xcore.{name}.nsg13_lv_{kind}", kind, 1 if drain == "da" else -1))
+    kinds = {kind for _, kind, _ in devices}
+    if kinds != {"nmos", "pmos"}:
+        raise FitError("si_core has no complete input gate on B")
+    return devices
+
 
 # mirror on its own bias and clocks, fed like memory B: B's drain is held
 # at its sampling level in p2 and carries the held current in p1
@@ -201,20 +226,32 @@ def window_samples(time, value, ends):
     return numpy.array([samples.window_mean(time, value, end) for end in ends])
 
 
-def gate_current(nmos_ids, nmos_flag, pmos_ids, pmos_flag):
-    """Current through a transmission gate from the pin named d to the pin named s."""
-    values = [numpy.asarray(vector, dtype=float) for vector in (nmos_ids, nmos_flag, pmos_ids, pmos_flag)]
-    if any(vector.ndim != 1 or vector.shape != values[0].shape for vector in values) or len(values[0]) == 0:
-        raise FitError("gate currents and flags differ in shape")
-    if not all(numpy.all(numpy.isfinite(vector)) for vector in values):
-        raise FitError("gate currents or flags are not finite")
-    nmos_ids, nmos_flag, pmos_ids, pmos_flag = values
-    if not (numpy.all(numpy.abs(numpy.abs(nmos_flag) - 1) < 1e-6)
-            and numpy.all(numpy.abs(numpy.abs(pmos_flag) - 1) < 1e-6)):
-        raise FitError("an interchange flag is neither +1 nor -1")
+def gate_current(terms):
+    """Current through B's input gate from A's drain to B's, summed over its devices.
 
-    # the PMOS channel current runs from the pin acting as source
-    return nmos_flag * nmos_ids - pmos_flag * pmos_ids
+    Each term is (kind, sign, ids, flag), with sign -1 for a device whose d
+    pin faces B.
+    """
+    total = None
+    for kind, sign, ids, flag in terms:
+        ids, flag = (numpy.asarray(vector, dtype=float) for vector in (ids, flag))
+        if ids.ndim != 1 or ids.shape != flag.shape or len(ids) == 0:
+            raise FitError("gate currents and flags differ in shape")
+        if total is not None and ids.shape != total.shape:
+            raise FitError("gate devices differ in record length")
+        if not (numpy.all(numpy.isfinite(ids)) and numpy.all(numpy.isfinite(flag))):
+            raise FitError("gate currents or flags are not finite")
+        if not numpy.all(numpy.abs(numpy.abs(flag) - 1) < 1e-6):
+            raise FitError("an interchange flag is neither +1 nor -1")
+        if kind not in ("nmos", "pmos") or sign not in (1, -1):
+            raise FitError(f"gate device of kind {kind} and sign {sign}")
+
+        # the PMOS channel current runs from the pin acting as source
+        channel = flag * ids if kind == "nmos" else -flag * ids
+        total = sign * channel if total is None else total + sign * channel
+    if total is None:
+        raise FitError("no gate device")
+    return total
 
 
 def core_samples(time, columns, vdd, count=len(LEVELS), start=(SETTLE_PERIODS - 1) * PERIOD):
@@ -462,20 +499,22 @@ def gate_capacitance(gate):
     return figures["gate_ff"]
 
 
-def core_run(receiver_level, vdd, folder):
+def core_run(receiver_level, vdd, folder, devices):
     """A and B in si_core, B holding into receiver_level(u) in V for A's input u in uA."""
     values = sequence()
     receivers = [receiver_level(value) for value in values]
+    vectors = [f"{prefix}[{name}]" for prefix, _, _ in devices for name in ("ids", "sdint")]
     body = CORE.replace("<input>", pwl(values, -13e-9))
     body = body.replace("<receiver>", pwl(receivers, 37e-9, receivers[0]))
     body = body.replace("<end>", f"{(len(values) * PERIOD + 30e-9) * 1e9:g}n")
-    body = body.replace("<gate>", " ".join(GATE_VECTORS))
+    body = body.replace("<gate>", " ".join(vectors))
     spice.run("core", body)
 
-    names = ("iin", "held", "p1e", "p2e", "nmos_ids", "nmos_flag", "pmos_ids", "pmos_flag")
+    device_names = [f"{part}{k}" for k in range(len(devices)) for part in ("ids", "flag")]
+    names = ("iin", "held", "p1e", "p2e") + tuple(device_names)
     time, columns = samples.read_columns(os.path.join(folder, "core.txt"), names)
-    columns["gate"] = gate_current(columns["nmos_ids"], columns["nmos_flag"],
-                                   columns["pmos_ids"], columns["pmos_flag"])
+    columns["gate"] = gate_current([(kind, sign, columns[f"ids{k}"], columns[f"flag{k}"])
+                                    for k, (_, kind, sign) in enumerate(devices)])
     return core_samples(time, columns, vdd)
 
 
@@ -600,7 +639,9 @@ def main():
     loss_b = held_loss(gates, [at_mirror(u) for u in levels], "held_b")
 
     # A and B together in si_core, B into the mirror's level for A's input
-    run_a, run_b = core_run(lambda u: at_mirror(-u), vdd, folder)
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        devices = input_gate_devices(handle.read())
+    run_a, run_b = core_run(lambda u: at_mirror(-u), vdd, folder, devices)
     parameters = memory_parameters("a_", gm, capacitance, run_a, loss_a)
     parameters.update(memory_parameters("b_", gm, capacitance, run_b, loss_b))
 

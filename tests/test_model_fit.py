@@ -53,25 +53,83 @@ def test_windows_pair_with_the_next_one_only():
 # ------------------------------------------------------------------------------
 def test_gate_current_into_the_memory():
     # A taking 5 uA in p1: the NMOS conducts forward, the PMOS from its d pin
-    current = model.gate_current([3.07e-6], [1.0], [1.93e-6], [-1.0])
+    current = model.gate_current([("nmos", 1, [3.07e-6], [1.0]), ("pmos", 1, [1.93e-6], [-1.0])])
     assert current == pytest.approx([5.0e-6], abs=1e-15)
 
 
 def test_gate_current_out_of_the_memory():
-    current = model.gate_current([4.454e-6, 0.0], [-1.0, 1.0], [0.544e-6, 0.0], [1.0, -1.0])
+    current = model.gate_current([("nmos", 1, [4.454e-6, 0.0], [-1.0, 1.0]),
+                                  ("pmos", 1, [0.544e-6, 0.0], [1.0, -1.0])])
     assert current == pytest.approx([-4.998e-6, 0.0], abs=1e-15)
 
 
-@pytest.mark.parametrize("nmos_ids, nmos_flag, pmos_ids, pmos_flag", [
-    ([1e-6, 2e-6], [1.0], [1e-6, 2e-6], [-1.0, -1.0]),
-    ([1e-6], [1.0], [math.nan], [-1.0]),
-    ([1e-6], [0.5], [1e-6], [-1.0]),
-    ([1e-6], [1.0], [1e-6], [0.0]),
-    ([], [], [], []),
+def test_gate_current_turns_a_device_drawn_the_other_way():
+    forward = model.gate_current([("nmos", 1, [3.07e-6], [1.0]), ("pmos", 1, [1.93e-6], [-1.0])])
+    turned = model.gate_current([("nmos", -1, [3.07e-6], [-1.0]), ("pmos", 1, [1.93e-6], [-1.0])])
+    assert turned == pytest.approx(forward, abs=1e-15)
+
+
+def test_gate_current_sums_fingers():
+    current = model.gate_current([("nmos", 1, [1.0e-6], [1.0]), ("nmos", 1, [2.07e-6], [1.0]),
+                                  ("pmos", 1, [1.93e-6], [-1.0])])
+    assert current == pytest.approx([5.0e-6], abs=1e-15)
+
+
+@pytest.mark.parametrize("terms", [
+    [("nmos", 1, [1e-6, 2e-6], [1.0]), ("pmos", 1, [1e-6, 2e-6], [-1.0, -1.0])],
+    [("nmos", 1, [1e-6], [1.0]), ("pmos", 1, [math.nan], [-1.0])],
+    [("nmos", 1, [1e-6], [0.5]), ("pmos", 1, [1e-6], [-1.0])],
+    [("nmos", 1, [1e-6], [1.0]), ("pmos", 1, [1e-6], [0.0])],
+    [("nmos", 1, [1e-6], [1.0]), ("pmos", 1, [1e-6, 1e-6], [1.0, 1.0])],
+    [("nmos", 1, [1e-6], [1.0]), ("npn", 1, [1e-6], [1.0])],
+    [("nmos", 0, [1e-6], [1.0])],
+    [("nmos", 1, [], [])],
+    [],
 ])
-def test_gate_current_refuses_garbled_input(nmos_ids, nmos_flag, pmos_ids, pmos_flag):
+def test_gate_current_refuses_garbled_input(terms):
     with pytest.raises(model.FitError):
-        model.gate_current(nmos_ids, nmos_flag, pmos_ids, pmos_flag)
+        model.gate_current(terms)
+
+
+SCHEMATIC_CORE = """
+.subckt si_core vdd vss iin db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp
+XA  vdd vss iin da ga ga p1 p1b p1e p1eb vbp vcp si_memory
+XB  vdd vss da  db gb gb p2 p2b p2e p2eb vbp vcp si_memory
+.ends si_core
+"""
+
+EXTRACTED_CORE = """
+.subckt si_core vdd vss iin db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp
+X5 db p2eb gb vdd sg13_lv_pmos w=0.77u l=0.13u
+X6 da p1 iin vss sg13_lv_nmos w=2u l=0.13u
+X9 da p2 db vss sg13_lv_nmos w=2u l=0.13u
+X16 db p2e gb vss sg13_lv_nmos w=0.6u l=0.13u
+X28 db p2b da vdd sg13_lv_pmos w=2u l=0.13u
+Cw0 da db 1.08416e-15
+.ends
+"""
+
+
+def test_input_gate_of_the_schematic():
+    assert model.input_gate_devices(SCHEMATIC_CORE) == [("@n.xcore.xb.xin.nsg13_lv_nmos", "nmos", 1),
+                                                         ("@n.xcore.xb.xip.nsg13_lv_pmos", "pmos", 1)]
+
+
+def test_input_gate_of_the_extracted_core():
+    # X5 and X16 are B's gate switch, X6 is A's input gate
+    assert model.input_gate_devices(EXTRACTED_CORE) == [("@n.xcore.x9.nsg13_lv_nmos", "nmos", 1),
+                                                         ("@n.xcore.x28.nsg13_lv_pmos", "pmos", -1)]
+
+
+@pytest.mark.parametrize("netlist", [
+    "",
+    EXTRACTED_CORE.replace("si_core", "si_mirror"),
+    EXTRACTED_CORE.replace("X28 db p2b da", "X28 db p2b gb"),
+    EXTRACTED_CORE.replace("X9 da p2 db", "X9 da p1 db"),
+])
+def test_input_gate_refuses_an_incomplete_core(netlist):
+    with pytest.raises(model.FitError):
+        model.input_gate_devices(netlist)
 
 
 def core_record(values, gain_a, gain_b):

@@ -43,41 +43,38 @@ The ports of `si_delay` are given in the following table.
 ## 1. Results
 
 The figures below come from one run of `signoff run signoff/si_delay.toml
---release` on the schematic, with junction areas and estimated wire loads,
-except model_agreement, which comes from the model bench run after it
-(`signoff sim signoff/si_delay.toml model --corner tt`). The 30-sample
-offset depends on the order in which the mismatch is drawn, and it has no
-margin by hand calculation (195 nA). The clocked noise figure is an
-estimate from `.noise`, because ngspice has no periodic noise analysis. The
-table gives the typical corner and the worst of the five corners. Every row
-missed at some corner stands in `signoff/pending` with its figures, and the
-reasons and the memory routes tried are in `doc/operating_window.rst`.
-Every row at each of the five corners, with the extracted figures of
-si_core beside the schematic ones, is given in the datasheet,
-`doc/datasheet.rst`.
+--release` with the extracted si_core in every whole-cell bench and the
+other blocks as schematics, with junction areas and estimated wire loads.
+The 30-sample offset depends on the order in which the mismatch is drawn,
+and it has no margin by hand calculation (195 nA). The clocked noise figure
+is an estimate from `.noise`, because ngspice has no periodic noise
+analysis. The table gives the typical corner and the worst of the five
+corners. Every row missed at some corner stands in `signoff/pending` with
+its figures, and the reasons and the memory routes tried are in
+`doc/operating_window.rst`. Every row at each of the five corners, on the
+schematic and on the extracted si_core side by side, is given in the
+datasheet, `doc/datasheet.rst`.
 
-| Row              | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
+| Row              | Limit             | tt, extracted | Worst corner, extracted     | Bench   |
 |------------------|-------------------|---------------|-----------------------------|---------|
-| function_tt      | at most 500 nA    | 33 nA         | (tt only)                   | pattern |
-| function         | at most 500 nA    | 33 nA         | 770 nA, ss_cold             | pattern |
-| gain_error       | within 2%         | -0.41%, -0.29% | -5.10%, fs_hot             | step    |
-| thd              | at most -45 dBc   | -64.0 dBc     | -34.8 dBc, ss_cold          | thd     |
-| thd_stretch      | at most -55 dBc   | -64.0 dBc     | (tt only)                   | thd     |
-| pedestal         | at most 200 nA    | 5.1 nA        | 58 nA, ss_cold              | zero    |
-| offset_sigma     | at most 200 nA    | 151 nA (30 samples) | (tt only)             | zero    |
-| power            | at most 300 uW    | 187.0 uW      | (tt only)                   | zero    |
+| function_tt      | at most 500 nA    | 82 nA         | (tt only)                   | pattern |
+| function         | at most 500 nA    | 82 nA         | 875 nA, ss_cold             | pattern |
+| gain_error       | within 2%         | -0.91%, -0.76% | -6.06%, ss_cold            | step    |
+| thd              | at most -45 dBc   | -64.9 dBc     | -33.6 dBc, ss_cold          | thd     |
+| thd_stretch      | at most -55 dBc   | -64.9 dBc     | (tt only)                   | thd     |
+| pedestal         | at most 200 nA    | 6.6 nA        | 45 nA, ss_cold              | zero    |
+| offset_sigma     | at most 200 nA    | 185 nA (30 samples) | (tt only)             | zero    |
+| power            | at most 300 uW    | 187.4 uW      | (tt only)                   | zero    |
 | noise            | at most 50 nA     | 55.2 nA (estimate) | (tt only)              | noise   |
 | loop_stability   | at least 45 deg   | 70.6 deg      | 51.3 deg, ss_cold           | loop    |
-| model_agreement  | at most 0.2 pp    | 0.18 pp       | (tt only)                   | model   |
+| model_agreement  | at most 0.2 pp    | 0.12 pp       | (tt only)                   | model   |
 
-The memories A and B (si_core) are drawn by `layout/si_core.py` and signed
+The noise and loop benches hold si_memory and si_mirror as schematics. The
+memories A and B (si_core) are drawn by `layout/si_core.py` and also signed
 off in their own configuration, `signoff/si_core.toml`, with zero DRC
 errors, an LVS match and the extracted netlist at tt, ss_cold and ff_hot.
 The following table gives its figures, from `signoff sim` of that
-configuration's core bench on the extracted netlist at each corner. The
-whole-cell benches still simulate the schematic si_core, because the
-extracted cell leaves the offset row no margin (`signoff/pending`,
-extracted_cell).
+configuration's core bench on the extracted netlist at each corner.
 
 | Row                  | Limit            | tt, extracted | ss_cold, extracted | ff_hot, extracted |
 |----------------------|------------------|---------------|--------------------|-------------------|

@@ -1,10 +1,13 @@
 # Recorded runs
 
-The files here are written by make targets, each from `signoff sim` on
-the schematic (the whole-cell benches do not simulate the extracted si_core
-yet), or from the real-number model where the table says so, and are
-committed as those targets left them, failures included. `make plots`
-draws `doc/switch_map.png` and `doc/relation.png` from them.
+The files here are written by make targets, each from `signoff sim` or
+from the real-number model where the table says so, and are committed as
+those targets left them, failures included. The window, relation and noise
+records hold si_memory and the mirror as schematics. The crossing and
+wide-load records were made while the whole-cell benches still simulated
+the schematic si_core, and the model records with the extracted si_core in
+the model bench and in the cell's runs after it. `make plots` draws
+`doc/switch_map.png` and `doc/relation.png` from them.
 
 | Target                  | Files                                          |
 |-------------------------|------------------------------------------------|
