@@ -67,8 +67,8 @@ MODEL_RUN   := vvp -n $(MODEL_BUILD)/si_delay_run.vvp +in=$(MODEL_BUILD)/levels.
 # missing file or a compile error
 model-test:
 	mkdir -p $(MODEL_BUILD)
-	iverilog -g2012 -Wall -s si_delay_tb -o $(MODEL_BUILD)/si_delay_tb.vvp model/si_delay.sv model/si_delay_tb.sv
-	iverilog -g2012 -Wall -s si_delay_run -o $(MODEL_BUILD)/si_delay_run.vvp model/si_delay.sv model/si_delay_run.sv
+	iverilog -g2012 -Wall -s si_delay_tb -o $(MODEL_BUILD)/si_delay_tb.vvp model/si_delay.sv model/si_delay_clock.sv model/si_delay_tb.sv
+	iverilog -g2012 -Wall -s si_delay_run -o $(MODEL_BUILD)/si_delay_run.vvp model/si_delay.sv model/si_delay_clock.sv model/si_delay_run.sv
 	vvp -n $(MODEL_BUILD)/si_delay_tb.vvp
 
 	printf '%s\n' 4 -2.5 10 -10 0.5 > $(MODEL_BUILD)/levels.txt

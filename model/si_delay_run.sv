@@ -4,10 +4,10 @@
 `timescale 1ns / 1ps
 
 module si_delay_run;
-  logic p1  = 1'b0;
-  logic p1e = 1'b0;
-  logic p2e = 1'b0;
-  real  iin = 0.0;
+  logic p1;
+  logic p1e;
+  logic p2e;
+  real  iin;
   real  iout;
 
   real a_gm_us, a_c_ff, a_ts_ns, a_g_loss, a_q_ped_na, a_q_lin, a_q_quad_per_ua;
@@ -19,6 +19,7 @@ module si_delay_run;
   real   samples[$];
 
   si_delay_model model (.*);
+  si_delay_clock clock (.*);
 
   // ---------------------------------------------------------------------------
   // Numbers from the command line and the input file
@@ -44,24 +45,6 @@ module si_delay_run;
   task automatic require_path(input string name, output string path);
     if (!$value$plusargs({name, "=%s"}, path))
       $fatal(1, "missing +%s", name);
-  endtask
-
-  // ---------------------------------------------------------------------------
-  // One clock period at 20 MHz
-  // ---------------------------------------------------------------------------
-  // The mirror settles by its own m_read_ns, so iout is taken 1 ns after the
-  // rise of p1 whatever that setting is.
-  task automatic clock_period(input real level, output real sample);
-    p1  = 1'b1;
-    iin = level;
-    #1  sample = iout;
-    p1e = 1'b1;
-    #22 p1e = 1'b0;
-    #2  p1  = 1'b0;
-    iin = 0.0;
-    #1  p2e = 1'b1;
-    #22 p2e = 1'b0;
-    #2;
   endtask
 
   initial begin
@@ -114,9 +97,7 @@ module si_delay_run;
     if (out_file == 0)
       $fatal(1, "cannot write %s", out_path);
     foreach (samples[n]) begin
-      clock_period(samples[n], sample);
-      if (!finite(sample))
-        $fatal(1, "iout of period %0d is %f", n, sample);
+      clock.period(samples[n], sample);
       $fdisplay(out_file, "%.9e", sample);
     end
     $fclose(out_file);

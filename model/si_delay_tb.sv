@@ -7,10 +7,10 @@ module si_delay_tb;
   localparam int  LENGTH    = 8;
   localparam real TOLERANCE = 1e-9;
 
-  logic p1  = 1'b0;
-  logic p1e = 1'b0;
-  logic p2e = 1'b0;
-  real  iin = 0.0;
+  logic p1;
+  logic p1e;
+  logic p2e;
+  real  iin;
   real  iout;
 
   real a_gm_us, a_c_ff, a_ts_ns, a_g_loss, a_q_ped_na, a_q_lin, a_q_quad_per_ua;
@@ -24,6 +24,7 @@ module si_delay_tb;
   int  passed = 0;
 
   si_delay_model model (.*);
+  si_delay_clock clock (.*);
 
   // ---------------------------------------------------------------------------
   // Parameters
@@ -48,29 +49,12 @@ module si_delay_tb;
   // ---------------------------------------------------------------------------
   // Clock periods
   // ---------------------------------------------------------------------------
-  task automatic clock_period(input real level, output real sample);
-    p1  = 1'b1;
-    iin = level;
-    #1  sample = iout;
-    // Icarus reads $isunknown of a concatenation as 1, so the phases are
-    // tested through their XOR. NaN and infinity both fail sample - sample.
-    if ((^{p1, p1e, p2e}) === 1'bx || sample - sample != 0.0)
-      $fatal(1, "iout is %f with phases %b", sample, {p1, p1e, p2e});
-    p1e = 1'b1;
-    #22 p1e = 1'b0;
-    #2  p1  = 1'b0;
-    iin = 0.0;
-    #1  p2e = 1'b1;
-    #22 p2e = 1'b0;
-    #2;
-  endtask
-
   // Two zero periods with ideal parameters clear A and B to exactly zero, so
   // every case starts from the same state as a fresh model.
   task automatic start_case();
     real ignored;
     set_ideal();
-    repeat (2) clock_period(0.0, ignored);
+    repeat (2) clock.period(0.0, ignored);
   endtask
 
   // Icarus 13 crashes when a task passes an array element as the output of
@@ -78,10 +62,10 @@ module si_delay_tb;
   task automatic run_pattern();
     real sample;
     foreach (pattern[n]) begin
-      clock_period(pattern[n], sample);
+      clock.period(pattern[n], sample);
       response[n] = sample;
     end
-    clock_period(0.0, sample);
+    clock.period(0.0, sample);
     response[LENGTH] = sample;
   endtask
 

@@ -18,7 +18,7 @@ SWEEP = 12.5
 MIRROR_SWEEP = 11.0
 SETTLED = 1.0 - math.exp(-1.0)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL_SOURCES = ("model/si_delay.sv", "model/si_delay_run.sv")
+MODEL_SOURCES = ("model/si_delay.sv", "model/si_delay_clock.sv", "model/si_delay_run.sv")
 
 MEMORY_NAMES = ("gm_us", "c_ff", "ts_ns", "g_loss", "q_ped_na", "q_lin", "q_quad_per_ua")
 MIRROR_NAMES = ("m_gain", "m_off_na", "m_tau_rise_ns", "m_tau_fall_ns", "m_read_ns")

@@ -34,7 +34,7 @@ def compiled(tmp_path_factory):
 
     program = str(tmp_path_factory.mktemp("model") / "si_delay_run.vvp")
     subprocess.run(["iverilog", "-g2012", "-s", "si_delay_run", "-o", program,
-                    os.path.join(MODEL, "si_delay.sv"), os.path.join(MODEL, "si_delay_run.sv")],
+                    *(os.path.join(MODEL, name) for name in ("si_delay.sv", "si_delay_clock.sv", "si_delay_run.sv"))],
                    check=True, timeout=60)
     return program
 
