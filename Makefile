@@ -110,7 +110,7 @@ model-spectrum: model-parameters
 layout: setup
 	mkdir -p build/tmp build/lvs
 	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/si_core.py $(LAYOUT)
-	for cell in si_core si_memory; do grep -v '^C' ip/$$cell.sp > build/lvs/$$cell.sp; done
+	for cell in si_core si_memory si_booster si_bootstrap; do grep -v '^C' ip/$$cell.sp > build/lvs/$$cell.sp; done
 
 layout-png: layout
 	$(PYTHON) layout/snapshot.py $(LAYOUT) doc/si_core_layout.png
@@ -127,13 +127,9 @@ rules: setup layout
 window: setup
 	mkdir -p $(RECORD)
 	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) window --corner $$corner > $(RECORD)/window_$$corner.txt; \
+	    signoff sim $(CONFIG) window --corner $$corner --samples 0 > $(RECORD)/window_$$corner.txt; \
 	    cp build/signoff/si_delay.sim.window/spec/window/$$corner/switch_map.csv $(RECORD)/switch_map_$$corner.csv || exit 1; \
 	done
-	-signoff sim $(CONFIG) window --corner fs_hot --at temp=-40 --at vdd=1.08 > $(RECORD)/window_fs_cold.txt
-	cp build/signoff/si_delay.sim.window/spec/window/fs_hot_temp_-40.0_vdd_1.08/switch_map.csv $(RECORD)/switch_map_fs_cold.csv
-	-signoff sim $(CONFIG) window --corner ff_hot --at temp=-40 --at vdd=1.32 > $(RECORD)/window_ff_cold.txt
-	cp build/signoff/si_delay.sim.window/spec/window/ff_hot_temp_-40.0_vdd_1.32/switch_map.csv $(RECORD)/switch_map_ff_cold.csv
 
 relation: setup
 	mkdir -p $(RECORD)

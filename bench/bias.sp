@@ -13,7 +13,7 @@ iref      vdd       iref_src 10u
 rref      vdd       iref_src 10meg
 vref_pin  iref_src  iref     0
 
-xbias     vdd 0 iref vbp vcp vbpm vcpm si_bias
+xbias     vdd 0 iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
 
 * ------------------------------------------------------------------------------
 * Replica J, drain held at the memory drain level

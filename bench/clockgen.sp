@@ -11,32 +11,37 @@ si_clockgen testbench: phase overlap, gaps, skew, edges and supply current
 .include ip/si_clockgen.sp
 
 * supply and clock
-vsupply vdd 0 {vdd}
+* The supply ramps up in 5 ns and the run starts from zero (uic), because
+* the operating point of the clock generator fails at some corners.
+vsupply vdd 0 pwl(0 0 5n {vdd})
 vclock source 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
 rclock source clk 200
 
 xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
 
-* switch gate loads
-cp1   p1   0 30f
-cp1b  p1b  0 30f
-cp2   p2   0 20f
-cp2b  p2b  0 20f
-cp1e  p1e  0 10f
-cp1eb p1eb 0 10f
-cp2e  p2e  0 10f
-cp2eb p2eb 0 10f
+* gate loads of memories A and B and the mirror input gate
+* Gate charge over a full swing, as an equal capacitance. The load memory of
+* the whole-cell benches has its own clock generator and is left out, and the
+* wires are estimated inside si_clockgen.
+cp1   p1   0 3f    $ A input gate 0.5 fF, mirror NMOS 1/0.3 um 2.2 fF
+cp1b  p1b  0 5f    $ A input gate 1.4 fF, mirror PMOS 2/0.3 um 3.6 fF
+cp2   p2   0 0.5f  $ B input gate
+cp2b  p2b  0 1.4f  $ B input gate
+cp1e  p1e  0 0.5f  $ A gate switch
+cp1eb p1eb 0 1.9f  $ A gate switch
+cp2e  p2e  0 0.5f  $ B gate switch
+cp2eb p2eb 0 1.9f  $ B gate switch
 
 .options method=gear reltol=1e-4
 
 .control
 save vdd p1 p1b p2 p2b p1e p1eb p2e p2eb vsupply#branch
-tran 5p 160n 0 10p
+tran 5p 160n 0 10p uic
 
 * The third period starts with the clock edge at 105 ns.
-let half = 0.5*v(vdd)[0]
-let low  = 0.1*v(vdd)[0]
-let high = 0.9*v(vdd)[0]
+let half = 0.5*vecmax(v(vdd))
+let low  = 0.1*vecmax(v(vdd))
+let high = 0.9*vecmax(v(vdd))
 
 * crossings at half supply
 meas tran p1_rise   when v(p1)=half   rise=1 td=103n

@@ -14,7 +14,7 @@ VDD    vdd   0 {vdd}
 VREF   vref  0    {vdd}
 IREF   vref  iref 10u
 RREF   vref  iref 10meg
-XBIAS  vdd   0    iref vbp vcp vbpm vcpm si_bias
+XBIAS  vdd   0    iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
 
 * ------------------------------------------------------------------------------
 * Clocks: 20 MHz, 0.2 ns edges, main phases overlapping by 0.4 ns
@@ -45,7 +45,7 @@ SOUT   db    out  p1 0 ideal_switch
 VOUT   out   0    {vout}
 .model ideal_switch sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
 
-XDUT   vdd 0 iin db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp si_core
+XDUT   vdd 0 iin db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp vrj vbn si_core
 
 * both gate switches are open at the start, so the held gates get a level
 .ic v(xdut.ga)=0.6 v(xdut.gb)=0.6

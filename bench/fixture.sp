@@ -40,12 +40,12 @@ XDUT   vdd 0 iref clk iin iout si_delay
 VMOUT  iout  lin   0
 
 * load: a third memory sampling on p1, with its own bias and clocks
-XLBIAS vddl 0 irefl vbpl vcpl vbpml vcpml si_bias
+XLBIAS vddl 0 irefl vbpl vcpl vrjl vbnl vbpml vcpml vrjml vbnml si_bias
 XLCLK  vddl 0 clk l1 l1b l1e l1eb l2 l2b l2e l2eb si_clockgen
 * load_scale widens the load's gate switch for the check that the samples
 * do not see the load's switch charge; it stays 1 in every row
 .param load_scale=1
-XLOAD  vddl 0 lin ld lg lg l1 l1b l1e l1eb vbpl vcpl si_memory wn={0.6u*load_scale} wp={0.77u*load_scale}
+XLOAD  vddl 0 lin ld lg lg l1 l1b l1e l1eb vbpl vcpl vrjl vbnl si_memory wn={0.15u*load_scale} wp={0.39u*load_scale}
 
 * the next stage holds the load's drain during p2
 SNEXT  ld    next  l2 0 next_switch

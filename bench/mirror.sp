@@ -3,6 +3,7 @@ si_mirror with its bias, input current source and held output
 * mirror.sp    DC, step and noise figures of si_mirror
 * ------------------------------------------------------------------------------
 .include ip/si_bias.sp
+.include ip/si_booster.sp
 .include ip/si_mirror.sp
 
 * KLU breaks .noise, so the whole deck stays on the sparse solver.
@@ -19,8 +20,8 @@ vref_pin  iref_src  iref     0
 vp1       p1        0        {vdd}
 vp1b      p1b       0        0
 
-xbias     vdd_bias 0 iref vbp vcp vbpm vcpm si_bias
-xmirror   vdd 0 in out p1 p1b vbpm vcpm  si_mirror
+xbias     vdd_bias 0 iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
+xmirror   vdd 0 in out p1 p1b vbpm vcpm vrjm vbnm si_mirror
 
 * ------------------------------------------------------------------------------
 * Input current with its source impedance, and the drain of memory B
@@ -45,6 +46,43 @@ let vin_15    = v(in)
 let supply_ua = -i(vsupply)*1e6
 echo "vin_15 = $&vin_15"
 echo "supply_ua = $&supply_ua"
+
+* ---- saturation margins at 5, 15 and 25 uA in the pair
+* Each margin is vds less vdss, less 50 mV for the PMOS sources and
+* their cascodes. The loop ends at 25 uA, where the input level is read.
+set sat_list = ( )
+foreach level 5 15 25
+  let input = ($level - 15)*1e-6
+  alter isignal dc = $&input
+  op
+  let margin = vector(12)
+  let margin[0]  = @n.xmirror.xpair_in.nsg13_lv_nmos[vds]      - @n.xmirror.xpair_in.nsg13_lv_nmos[vdss]
+  let margin[1]  = @n.xmirror.xpair_out.nsg13_lv_nmos[vds]     - @n.xmirror.xpair_out.nsg13_lv_nmos[vdss]
+  let margin[2]  = @n.xmirror.xcascode_in.nsg13_lv_nmos[vds]   - @n.xmirror.xcascode_in.nsg13_lv_nmos[vdss]
+  let margin[3]  = @n.xmirror.xcascode_out.nsg13_lv_nmos[vds]  - @n.xmirror.xcascode_out.nsg13_lv_nmos[vdss]
+  let margin[4]  = @n.xmirror.xamp_in.nsg13_lv_nmos[vds]       - @n.xmirror.xamp_in.nsg13_lv_nmos[vdss]
+  let margin[5]  = @n.xmirror.xamp_out.nsg13_lv_nmos[vds]      - @n.xmirror.xamp_out.nsg13_lv_nmos[vdss]
+  let margin[6]  = @n.xmirror.xload_in.nsg13_lv_pmos[vds]      - @n.xmirror.xload_in.nsg13_lv_pmos[vdss]
+  let margin[7]  = @n.xmirror.xload_out.nsg13_lv_pmos[vds]     - @n.xmirror.xload_out.nsg13_lv_pmos[vdss]
+  let margin[8]  = @n.xmirror.xsource_in1.nsg13_lv_pmos[vds]   - @n.xmirror.xsource_in1.nsg13_lv_pmos[vdss]   - 0.05
+  let margin[9]  = @n.xmirror.xsource_out1.nsg13_lv_pmos[vds]  - @n.xmirror.xsource_out1.nsg13_lv_pmos[vdss]  - 0.05
+  let margin[10] = @n.xmirror.xshield_in.nsg13_lv_pmos[vds]    - @n.xmirror.xshield_in.nsg13_lv_pmos[vdss]    - 0.05
+  let margin[11] = @n.xmirror.xshield_out.nsg13_lv_pmos[vds]   - @n.xmirror.xshield_out.nsg13_lv_pmos[vdss]   - 0.05
+  let worst = vecmin(margin)
+  echo "sat_margin_$level = $&worst"
+  set sat_list = ( $sat_list $&worst )
+  let vin_level = v(in)
+  set vin_top = "$&vin_level"
+end
+alter isignal dc = 0
+let sat_all = 1
+foreach value $sat_list
+  if $value lt sat_all
+    let sat_all = $value
+  end
+end
+echo "sat_margin_v = $&sat_all"
+echo "vin_25_v = $vin_top"
 
 * ---- offset and ratio over 5 to 25 uA in the pair
 dc isignal -10.5u 10.5u 0.25u

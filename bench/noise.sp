@@ -11,7 +11,7 @@ VDD    vdd  0 {vdd}
 VREF   vref 0 {vdd}
 IREF   vref iref 10u
 RREF   vref iref 10meg
-XBIAS  vdd 0 iref vbp vcp vbpm vcpm si_bias
+XBIAS  vdd 0 iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
 
 VON    on   0 {vdd}
 VOFF   off  0 0
@@ -21,14 +21,14 @@ VMID   mid  0 {vdd/2}
 RSA    ina  mid  10meg
 CSA    ina  0    50f
 IPROBE 0    ina  dc {iprobe} ac 1
-XA     vdd 0 ina da ga ga on off on off vbp vcp si_memory
+XA     vdd 0 ina da ga ga on off on off vbp vcp vrj vbn si_memory
 
 * mirror in p1, input from B holding, output into a sampling memory
 RSM    inm  mid  10meg
 CSM    inm  0    60f
-XMIR   vdd 0 inm mout on off vbpm vcpm si_mirror
+XMIR   vdd 0 inm mout on off vbpm vcpm vrjm vbnm si_mirror
 VMOUT  mout lin  0
-XLOAD  vdd 0 lin ld lg lg on off on off vbp vcp si_memory
+XLOAD  vdd 0 lin ld lg lg on off on off vbp vcp vrj vbn si_memory
 HOUT   nout 0    VMOUT 1
 
 * B sees the same source and bias as A in its own sampling phase, so A's

@@ -10,6 +10,13 @@ si_delay switched-current one-clock delay
 1. Description
 ==============
 
+The figures of this datasheet were taken on the first cut of the cell,
+with its drawn si_core extracted, and have not been run again since the
+memory moved to the regulated stack with bootstrapped switches (section
+2.9 of the memory operating window record). The README gives the present
+circuit's figures on the schematic, and the pending list gives every row
+that it misses.
+
 si_delay returns each input current sample one clock period later, for the
 baseband channel filter of a low-power wireless PAN modem. It runs at
 20 MS/s from one 1.08 to 1.32 V supply on IHP SG13G2 sg13_lv devices, over

@@ -335,3 +335,164 @@ is left lies on the mirror's side. Holding each level for two periods in
 the si_core run gave 0.14 pp on a copy of the project, but B returns the
 first sample of a level alike either way, and the step's figure never
 uses the second samples that made the difference, so it was not kept.
+
+18. Bootstrapped switches have no operating point
+=================================================
+
+The bootstrapped gate switch keeps its boost on a capacitor, which a DC
+operating point cannot charge. With the early phase held high, the
+switch gate settled at 1.17 V at tt instead of about 1.8 V, so the switch
+was barely on in every operating point, DC sweep, AC and noise run. The
+AC loop bench then read 55.6 degrees at 48 MHz, against 82.2 degrees at
+69 MHz for the same loop taken in a transient (``signoff sim
+signoff/si_delay.toml loop --corner tt``, schematic). The fix is to start
+each such block run from zero with the phases low, so that the bootstraps
+charge, and then to raise them: the window and model benches step their
+inputs through plateaus in a transient, and the loop bench injects one
+frequency a run at the broken gate, in a voltage run and a current run
+(sicell.loop). The noise bench still takes an operating point, so its
+switches are nearly off there.
+
+19. First mirror on the regulated stack too low at 5 uA
+=======================================================
+
+The first mirror built on the regulated stack (3/2 um pair) put its input
+at 0.32 V at 5 uA at tt. While B holds 30 uA its drain sits there, below
+the 0.36 V at which the 1/1 um booster of B's NMOS cascode held its
+source, so the cascode lost regulation and the step bench gave -9.7% on
+the negative step at tt (``signoff sim`` step, schematic). Two changes fix
+it. The mirror keeps the first cut's 2.5/3 um pair, whose input sits at
+0.39 V at 5 uA (0.32 V at ff_hot), and the cascode booster is a 6/3 um
+device, which holds its source about 60 mV lower and tracks the pair over
+temperature. A mirror whose input is held by an amplifier near the memory's
+sampling level was tried as well. Its loop, with the input node and the
+pair gates as two integrators, stayed under 45 degrees with the dampings
+tried and oscillated in transient, so it was not built.
+
+20. Level-dependent charge of the PMOS half
+===========================================
+
+The PMOS half of the gate switch conducts only 40 to 200 mV above its
+threshold at the gate levels of 10 to 30 uA, so its channel charge follows
+the level far more than the bootstrapped NMOS charge does. With the width
+that nulls one memory's pedestal at tt (0.39 um), the step bench gave
++0.46% and +2.31% at tt. The following table gives the other widths tried,
+each in ``signoff sim signoff/si_delay.toml step --corner tt`` on a copy of
+the project with the first clock generator.
+
+===================  =============  =============
+PMOS half            +10 uA step    -10 uA step
+===================  =============  =============
+0.39 um              +0.46%         +2.31%
+0.30 um              +0.34%         +1.86%
+0.15 um              -0.02%         +1.40%
+held off             -0.06%         +0.52%
+===================  =============  =============
+
+With the present clock generator (note 21), which moves the early
+phases' edges, the same widths gave the figures in the following table
+(``signoff sim`` step at each corner on copies of the project).
+
+===================  ================  ================  ================
+PMOS half            tt                ss_cold           ff_hot
+===================  ================  ================  ================
+0.39 um              +0.84%, +0.59%    +0.68%, +1.40%    +0.96%, +0.11%
+0.25 um              +0.59%, -0.12%    +0.32%, +1.11%    +0.56%, -0.16%
+0.15 um              -0.35%, +0.34%    +0.06%, +0.86%    +0.34%, -0.40%
+===================  ================  ================  ================
+
+Every width then meets the gain error row, so the cell uses 0.39 um, which
+balances the NMOS charge in one memory (section 4 of the operating window
+record). The pedestal at tt moved by less than 7 nA between 0.15 and
+0.39 um (``signoff sim`` zero at tt on the same copies).
+
+21. Long delay elements above the stress limit
+==============================================
+
+The stress bench drives every lv device of the cell from a clock held
+back 200 ns after power-up. At ff, -40 C, 1.32 V it gave 1.87 V across the
+first clock generator's delay elements: the 0.15/2.4 um NMOS emptied its
+channel onto the lightly loaded slow node on each falling input, which
+swung the node from -0.55 to 1.71 V. A minimum device in series at the
+node made it worse (2.68 V on the node between them), and always-on long
+devices with minimum switches held the node inside the rails but lost the
+temperature balance of the overlap. The delay elements are now an
+inverter charging a cap_cmim through a poly resistor, with a hold-back
+capacitor in each driver's first stage, and the stress bench gives 1.52 V
+(``signoff sim signoff/si_delay.toml stress --corner ff_hot --at
+temp=-40``, schematic).
+
+22. Input gate current in p2 taken on the p1 edge
+=================================================
+
+The step bench printed 85 nA through A's open input gate in p2 at
+ss_cold. The window of that figure opened at 378 ns, and p1 crosses half
+supply at 377.35 ns there, so the figure was the tail of the p1 edge, and
+40 fF more on p1 and p1b raised it from 1.8 to 43 nA. It is neither
+leakage nor the source's 50 fF. The window now opens 2 ns after the
+measured fall of p1, and the own row input_gate_p2 holds the figure to
+1 nA at every corner.
+
+23. J current follows the phase
+===============================
+
+In the step bench at tt the J sources of A and B carried 20.473 uA at the
+end of p1 and 20.508 uA at the end of p2 while B held 30 uA, and the same
+within 2 nA while B held 10 uA. J's drain moved by 5 mV between the phases
+at 0.18 V across J, where its output conductance is high, and vbp by
+0.6 mV. The move reaches the output as a level-dependent error near 0.3%.
+Larger decouplers on vbp and vrj (0.3 to 1.35 pF and 0.1 to 0.6 pF) did
+not change the step figures by more than 0.05 pp, so the line is not the
+main cause. The booster's finite gain at J's drain is the likely one, which
+was not checked further. The effect is left in the cell, and the step
+bench measures it with the rest of the gain error at every corner.
+
+24. Attempts on the regulated stack
+===================================
+
+The regulated stack closes gain error and function at the five corners,
+where the first cut missed them, but several rows stay open. The attempts
+are listed below, each run on the schematic, and the pending list names
+this note for each row that they missed.
+
+1. Route study (SI Delay Cell Architecture, section 4.1): ideal boosters
+   and an ideal bootstrap, a 64/1 um J and a 64/0.5 um cascode. J's stack
+   has 67 and 60 mV at ss_cold, the device and its cascode 13 to 20 mV
+   when holding at the hot corners, and J's stack 69 mV for two margins
+   at ss, 125 C, 1.08 V.
+2. First build of the stack (plain ngspice decks of one memory): a 128/1
+   um J under a 48/0.5 um cascode, a folded booster of 7.5 uA, a 1/1 um
+   cascode booster and the first mirror on the regulated stack. J's stack
+   had 49.5 mV at ff_hot and 46.5 mV at ff, 125 C, 1.08 V, its cascode
+   -68 and -52 mV at the two hot 1.08 V crossings with the drain at
+   0.77 V, and the residual of A and B in the cell 0.59% at ss, 125 C,
+   1.08 V (0.71% with a 64/0.5 um cascode). In the cell the step bench
+   gave -9.7% at tt (note 19).
+3. The cell as it stands: a 6/3 um cascode booster, the first cut's
+   mirror pair on regulated sources, the gate switch of note 20 at
+   0.39 um and the RC clock generator of note 21 (``signoff run
+   signoff/si_delay.toml``, figures in the pending list and in section 1
+   of the operating window record). With the PMOS half at 0.15 um and the
+   first clock generator, settling at ff_hot was 0.49%, and with the
+   mirror's source units at 32/4 um the pedestal at ss_cold read 754 nA
+   from a bias line that comes up in more than 250 ns.
+
+The mirror's saturation row was missed by the first mirror on the
+regulated stack (-0.100 V at 5 uA at every corner, -0.18 V at ff_hot),
+by a mirror with its input held by an amplifier, which was not stable
+(note 19), and by the cell's mirror (-0.051 to -0.255 V). The model
+agreement was 1.87 pp with the PMOS half at 0.15 um and the first clock
+generator, 1.59 pp with the PMOS half held off, 0.92 pp at 0.15 um with
+the present clock generator and 1.08 pp at 0.39 um (``signoff sim
+signoff/si_delay.toml model --corner tt`` on copies of the project). The
+model's block runs, fitted on A and B in si_core and on the mirror alone,
+predict a second-order term of the opposite sign to the cell's, and the
+cause was not found.
+
+THD at tt went from -64.9 dBc in the first cut to -39.8 dBc, with the
+second and fourth harmonics at 0.73% and 0.59% of the fundamental, while
+the step bench's two signs differ by only 0.25 pp at tt. A memory that
+holds with its drain at the mirror's 5 uA level keeps its cascode in its
+linear region, and J moves with the phase (note 23), and either could
+depend on the level in a way that a single step does not show, but
+neither was checked.

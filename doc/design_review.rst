@@ -18,8 +18,12 @@ came from a second reading of the plan. D1 to D3 are changes to the plan
 that the first cut of the circuit forced, and section 3 states why.
 Findings R11 to R15 come from a review of the first cut and its changes,
 R16 to R20 from a review of the regulated-gate memory chosen in section 2
-of the operating window record, and R21 onwards from a review of its
-folded stack (section 2.7 of that record). A status of open means that the
+of the operating window record, and R21 to R29 from a review of its folded
+stack (section 2.7 of that record). R30 to R36 come from three studies of
+the memory stack, the output mirror and the noise accounting, and R37 to
+R40 from one more reading of the changed plan by a reader who had no part
+in it. Those readings led to the cascoded memory on a regulated stack with
+a bootstrapped gate switch (section 2.9 of the operating window record). A status of open means that the
 fix is decided but the circuit does not carry it yet.
 
 .. list-table:: Findings and their cover
@@ -346,6 +350,89 @@ fix is decided but the circuit does not carry it yet.
        and a stress row at ff, -40 C, 1.32 V.
      - Open. Trial transients outside the project, with an ideal
        bootstrap.
+   * - R30
+     - The cascoded memory was ruled out on a plain J cascode, which needs
+       about 0.44 V at ss_cold. A regulated J cascode needs about 0.21 V
+       plus its margins.
+     - serious
+     - J's cascode regulated by a folded booster, and a bootstrapped NMOS
+       half in the gate switch.
+     - Own rows window_switch, window_saturation and their crossing rows.
+   * - R31
+     - The noise bench leaves out the holding stages (A holding into B,
+       B holding through the mirror into the load).
+     - serious
+     - .noise of the whole cell in each phase, every term counted.
+     - Open. The noise bench still counts the sampling terms alone, and
+       the noise row stands in the pending list.
+   * - R32
+     - With the hold capacitor set by settling at ff_hot, the lowest noise
+       found on paper is about 51 nA, above the 50 nA limit.
+     - serious
+     - None within the specification. The noise is kept as low as the
+       corner rows allow.
+     - The noise row stands unmet in the pending list with its figure.
+   * - R33
+     - The mirror's noise cannot reach 20 nA while its sources stay
+       saturated.
+     - moderate
+     - None. The mirror is chosen for its input level, speed and offset.
+     - Recorded in section 5 of the operating window record.
+   * - R34
+     - An NMOS pair sized for 3 ns at ff_hot gives 162 to 201 nA of
+       offset by hand calculation, whatever holds its input.
+     - moderate
+     - The NMOS pair of the first cut is kept, and the mirror's source
+       units are made long (32/4 um), so that the offset row stays met. A
+       mirror input held by an amplifier was tried and not built (note 19
+       of the design notes), so the aim is not met.
+     - offset_sigma row at tt, and the hand calculation in section 5 of
+       the operating window record.
+   * - R35
+     - The mirror's source units and input cascode sit at the edge of
+       saturation.
+     - moderate
+     - Mirror sources on the regulated stack, and a row for every mirror
+       device at 5, 15 and 25 uA.
+     - Own row mirror_saturation at every corner, which stays open: the
+       input cascode is in its linear region at 5 uA (note 19 of the
+       design notes).
+   * - R36
+     - The memory device and its NMOS cascode keep 13 to 20 mV when
+       holding at the hot corners.
+     - moderate
+     - The conductance row judges the NMOS side, and the device rows
+       require saturation in every state.
+     - Own rows window_device_saturation and window_conductance at every
+       corner and crossing.
+   * - R37
+     - Settling was judged on a lone memory. In the cell B samples with
+       A's drain and both input gates on its node.
+     - serious
+     - Small bootstrapped input gates, a narrow J cascode on the drain and
+       a 0.29 pF hold capacitor, judged in the cell.
+     - Own rows settling, settling_ss_hot_low and settling_ff_hot_low
+       (step bench, residual on B's hold capacitor, A's included).
+   * - R38
+     - A PMOS-input or mirror-loaded booster cannot serve J's cascode, and
+       at ss, 125 C, 1.08 V J and its cascode have 69 mV for two margins.
+     - serious
+     - A folded booster with an NMOS input, whose device margins are rows.
+     - Own rows window_booster_saturation at every corner and crossing,
+       and window_saturation_ss_hot_low.
+   * - R39
+     - The conductance test swept the drain beyond J's drain.
+     - moderate
+     - Each memory is swept over the drain levels it sees in the cell.
+     - Own rows window_conductance at every corner and crossing.
+   * - R40
+     - The route raises the noise, since J's gm is about 1.6 times the
+       device's.
+     - moderate
+     - None within the specification. J is sized for the corner rows
+       first.
+     - The noise row in the pending list, and the attempts in the design
+       notes.
 
 2. Checked and found sound
 ==========================

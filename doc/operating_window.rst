@@ -7,67 +7,75 @@
 si_delay memory operating window
 =================================
 
-1. Voltage stack of the first cut
-=================================
+1. Voltage stack of the cell
+============================
 
-Each memory of the first cut is an NMOS device with a regulated cascode
-under a cascoded PMOS source J. While a memory samples, its gate switch
-ties the gate to the drain, so the drain sits at the gate level of the
-sampled current. While A holds, its drain is B's sampling node, and while
-B holds, its drain is the mirror input. The window bench (``make window``,
-recorded in ``runs/window_*.txt``) measures all of these levels on the
-schematic at the five corners and at two crossings of the ranges, fs at
--40 C and 1.08 V (fs cold) and ff at -40 C and 1.32 V (ff cold).
+Each memory is an NMOS device with a regulated NMOS cascode under a PMOS
+source J whose cascode is regulated by a folded booster, and its gate
+switch has a bootstrapped NMOS half (section 2.9). While a memory samples,
+the gate switch ties the gate to the drain, so the drain sits at the gate
+level of the sampled current. While A holds, its drain is B's sampling
+node, and while B holds, its drain is the mirror input. The window bench
+(``make window``, recorded in ``runs/window_*.txt``) measures these levels
+on the schematic at the five corners and at the four crossings that carry
+rows: fs at -40 C and 1.08 V, ss at 125 C and 1.08 V, ff at 125 C and
+1.08 V, and ff at -40 C and 1.32 V. The figures below come from the
+window bench in ``signoff run signoff/si_delay.toml`` on the schematic.
 
 The following table gives the gate levels, which are also the sampling
-drain levels, and the mirror input over 5 to 25 uA in its pair.
+drain levels, gm at 10 uA, the worst gate switch resistance between the
+gate levels of 10 and 30 uA, and the input gate drop at 10 uA.
 
-===============  ======  ======  ======  ======  ======  ======
-Corner           Vg at   Vg at   Vg at   Mirror  Mirror  Mirror
-                 10 uA   20 uA   30 uA   5 uA    15 uA   25 uA
-===============  ======  ======  ======  ======  ======  ======
-tt               0.51 V  0.58 V  0.62 V  0.40 V  0.56 V  0.71 V
-ss_cold          0.60 V  0.66 V  0.70 V  0.42 V  0.58 V  0.74 V
-ff_hot           0.42 V  0.50 V  0.57 V  0.36 V  0.58 V  0.78 V
-sf_cold          0.57 V  0.63 V  0.67 V  0.41 V  0.56 V  0.71 V
-fs_hot           0.44 V  0.52 V  0.59 V  0.37 V  0.59 V  0.80 V
-fs cold          0.52 V  0.57 V  0.61 V  0.39 V  0.52 V  0.68 V
-ff cold          0.49 V  0.55 V  0.59 V  0.39 V  0.50 V  0.60 V
-===============  ======  ======  ======  ======  ======  ======
+=================  ========  ========  ========  ========  ========  ==========
+Corner             Vg 10 uA  Vg 20 uA  Vg 30 uA  gm 10 uA  Switch    Input drop
+=================  ========  ========  ========  ========  ========  ==========
+tt                 0.574 V   0.634 V   0.678 V   130 uS    3.6 kohm  22 mV
+ss_cold            0.656 V   0.713 V   0.754 V   139 uS    5.3 kohm  34 mV
+ff_hot             0.471 V   0.542 V   0.596 V   112 uS    3.7 kohm  21 mV
+sf_cold            0.631 V   0.688 V   0.729 V   138 uS    4.4 kohm  32 mV
+fs_hot             0.498 V   0.569 V   0.622 V   112 uS    3.8 kohm  20 mV
+fs, -40 C, 1.08 V  0.577 V   0.634 V   0.675 V   137 uS    4.1 kohm  26 mV
+ss, 125 C, 1.08 V  0.582 V   0.651 V   0.702 V   114 uS    5.9 kohm  36 mV
+ff, 125 C, 1.08 V  0.469 V   0.541 V   0.596 V   110 uS    4.6 kohm  31 mV
+ff, -40 C, 1.32 V  0.551 V   0.607 V   0.648 V   141 uS    2.7 kohm  16 mV
+=================  ========  ========  ========  ========  ========  ==========
 
 The next table gives the saturation margins, each the drain-source voltage
-less the saturation voltage that the device model reports, and the gate
-switch overdrive (Vgs less the threshold with its body effect) at the gate
-levels of 10 and 30 uA. J is taken at 30 uA in a sampling memory, J at the
-mirror is B's J and cascode together with the mirror's input sources while
-the mirror carries 25 uA, and the memory cascode is the regulated NMOS
-cascode at 30 uA. Margins below 50 mV miss the window.
+less the saturation voltage that the device model reports. The J stack
+column is the worse of J and its cascode in every state, against 50 mV.
+The memory device and its cascode are taken while the memory samples 10
+and 30 uA, the boosters in every state, and J at the mirror while B holds
+10 uA with its drain at the mirror's 25 uA level. The conductance is that
+of a holding memory over the drain levels it sees in the cell, as a share
+of gm at the held current, against 0.065%.
 
-===============  =======  =======  =======  =============  =============
-Corner           J at     J at     Memory   NMOS switch    PMOS switch
-                 30 uA    mirror   cascode  10 / 30 uA     10 / 30 uA
-===============  =======  =======  =======  =============  =============
-tt               +0.050   -0.021   +0.040   +0.17 / +0.05  -0.02 / +0.10
-ss_cold          -0.050   -0.091   +0.147   -0.11 / -0.22  -0.01 / +0.10
-ff_hot           +0.060   -0.069   -0.123   +0.50 / +0.34  -0.01 / +0.15
-sf_cold          -0.029   -0.063   +0.124   -0.06 / -0.16  +0.05 / +0.16
-fs_hot           +0.063   -0.092   -0.099   +0.44 / +0.28  -0.08 / +0.08
-fs cold          +0.027   -0.037   +0.080   +0.06 / -0.05  -0.07 / +0.03
-ff cold          +0.045   +0.003   +0.060   +0.35 / +0.25  -0.04 / +0.07
-===============  =======  =======  =======  =============  =============
+=================  =======  =======  ========  ===========  ===========  ============  ===========
+Corner             J stack  M and C  Boosters  Conductance  Mirror 5 uA  Mirror 25 uA  J at mirror
+=================  =======  =======  ========  ===========  ===========  ============  ===========
+tt                 +62 mV   +39 mV   +83 mV    0.021%       0.388 V      0.699 V       +62 mV
+ss_cold            +32 mV   +129 mV  +72 mV    0.016%       0.404 V      0.741 V       +46 mV
+ff_hot             +50 mV   -88 mV   +36 mV    0.092%       0.343 V      0.791 V       +50 mV
+sf_cold            +58 mV   +107 mV  +71 mV    0.015%       0.398 V      0.701 V       +58 mV
+fs_hot             +65 mV   -68 mV   +69 mV    0.072%       0.359 V      0.800 V       +65 mV
+fs, -40 C, 1.08 V  +60 mV   +67 mV   +75 mV    0.015%       0.373 V      0.672 V       +60 mV
+ss, 125 C, 1.08 V  -386 mV  -3 mV    -134 mV   0.285%       0.384 V      0.848 V       -386 mV
+ff, 125 C, 1.08 V  -128 mV  -89 mV   +30 mV    0.102%       0.330 V      0.803 V       -128 mV
+ff, -40 C, 1.32 V  +61 mV   +49 mV   +79 mV    0.012%       0.370 V      0.588 V       +61 mV
+=================  =======  =======  ========  ===========  ===========  ============  ===========
 
-Three faults show in these figures. At 1.08 V and -40 C no switch half has
-overdrive over the whole range, and J has no room at 30 uA. At the hot
-corners the memory cascode leaves saturation at 30 uA (-0.12 V at ff_hot),
-and the mirror input reaches 0.78 to 0.80 V at 25 uA, where B's J stack and
-the mirror's input sources leave saturation. The own row
-window_mirror_level holds that last margin to 50 mV at every corner.
-
-The tt noise of the first cut is 48.0 nA with the mirror integrated to
-10 MHz, and 54.9 nA with the mirror taken at the load's gate to 1 GHz,
-where its part is 28.0 nA (``make noise-record``, note 9 of the design
-notes). Its ff_hot step error
-is -4.7%, mostly from the hot-corner saturation above.
+At the five locked corners the switch, gm, input drop and booster rows are
+met. Four margins are short. J's stack has 32 mV at ss_cold, where the
+memory samples 30 uA at 0.754 V. The memory device runs 68 to 88 mV short
+of saturation while it samples 30 uA at the hot corners, because its
+cascode's booster holds the device's drain below the mirror input at
+5 uA (section 2.9), and the conductance reaches 0.072 to 0.092% there.
+At the two hot 1.08 V crossings the mirror input at 25 uA (0.80 to
+0.85 V) leaves no room for J's stack, which has 69 mV for two margins at
+ss, 125 C, 1.08 V (design review R38). Every one of these rows stands in
+the pending list. The route study's figures for the same quantities, with
+ideal boosters and an ideal bootstrap, are given in SI Delay Cell
+Architecture, section 4.1, and the cell's gate levels lie within 30 mV of
+them.
 
 2. Route for the memory
 =======================
@@ -321,57 +329,108 @@ within the noise limit. The first cut stays in
 place, its missed rows stay in ``signoff/pending`` with their best figures,
 and the attempts are listed in note 13 of the design notes.
 
+2.9 Cascoded memory on a regulated stack
+----------------------------------------
+
+Three studies outside the project and one more review (design review R30
+to R40) reopened the cascoded memory of section 2.1 with two changes that
+the first cut lacked. J's cascode is regulated, so that J and its cascode
+run near their saturation voltages, and the NMOS half of the gate switch
+is bootstrapped, so that it conducts at every gate level. This is the
+route that the cell now carries, and section 1 gives its figures.
+
+J is a 128/1 um PMOS in 8 um fingers at 20 uA, under a 48/0.5 um cascode
+whose gate is driven by a folded booster (si_booster). The booster's NMOS
+input pair compares J's drain with vrj, the drain of a replica J in
+si_bias that a plain cascode on vcp holds at J's saturation voltage plus
+40 to 60 mV. The pair is folded through PMOS common-gate devices on vcp
+onto an NMOS sink, so that its output sits at the cascode gate level, 0.41
+to 0.79 V over the corners. The sense side drains into the output fold, so
+a rise of J's drain lowers the cascode gate. Each booster draws 7.5 uA.
+
+The memory device is 1/0.13 um with a 16/0.3 um NMOS cascode, whose
+booster is a 6/3 um NMOS on 2.5 uA. Its gate-source voltage holds the
+cascode's source about 60 mV under the mirror input at 5 uA at every
+corner, because B's drain follows the mirror input while B holds, and a
+higher level (1/1 um) took B's cascode out of regulation (note 19 of the
+design notes). The device therefore runs near the edge of saturation while
+it samples 30 uA at the hot corners. The hold capacitor is a 14 x 14 um
+cap_cmim, 0.29 pF with the device's gate.
+
+The gate switch is a bootstrapped 0.15/0.13 um NMOS (si_bootstrap) beside a
+plain PMOS half on the early phase's complement, which two minimum
+inverters delay so that the halves reach their thresholds within 50 ps of
+each other. The bootstrap charges a 54 fF cap_cmim to the supply while its
+memory holds and places it between the switch gate and the drain side
+while the memory samples. Its bottom plate follows the drain through a
+0.15/1 um device into 24 fF, so that a drain left near the supply before
+the first sample meets the gate side through the switch before the boost
+arrives, and its discharge path has a cascode on the supply. The input
+gates are bootstrapped 0.5/0.13 um NMOS devices of the same kind, with
+21 to 38 mV of drop at 10 uA.
+
+The output mirror keeps the first cut's 2.5/3 um pair, regulated NMOS
+cascodes and plain input gate, and its 15 uA sources on each side are
+three 32/1 um units at J's current density under a 0.5 um cascode whose
+gate is driven by a booster of the same design, on the mirror's own copy
+of the four bias lines. Units of 32/4 um would take the sources' share of
+the offset from about 100 to 33 nA, but their replica line then needs
+more than 250 ns to come up at ss_cold, which the zero bench reads as
+pedestal (754 nA), so they were not kept. A mirror whose input is held by
+an amplifier near the memory's sampling level was tried and not built
+(note 19 of the design notes).
+
 3. Gate switch map
 ==================
 
-The gate switch of the first cut is a CMOS transmission gate of 0.6 um
-NMOS and 0.77 um PMOS at 0.13 um, on the early phase. Its on-resistance was
-mapped against the memory gate level from 0.30 to 0.90 V, with the gate
-fully on and each bulk at its rail, by ``make window``. The map is plotted
-in ``switch_map.png`` and recorded in ``runs/``. At ss_cold the switch
-stays under 15 kohm only below 0.39 V or above 0.72 V, at fs cold only
-below 0.46 V or above 0.69 V.
+The gate switch is a bootstrapped 0.15/0.13 um NMOS beside a 0.39/0.13 um
+PMOS on the early phase. The window bench maps it against the drain level
+from 0.30 to 0.90 V in 25 mV steps: after one precharge of the bootstrap,
+the memory's drain is forced to each level in turn while 1 uA flows into
+its gate, and the drop across the switch gives its resistance. The map is
+plotted in ``switch_map.png`` from the records of ``make window`` in
+``runs/``, and the worst resistance between the gate levels of 10 and
+30 uA at each corner and crossing is given in section 1. The first cut's
+unboosted gate had a dead zone at ss_cold from 0.39 to 0.72 V, and the
+bootstrapped switch has none.
 
 4. Width relation
 =================
 
-For each NMOS width from 0.15 to 2 um, the relation bench finds by regula
-falsi the PMOS width that zeroes the pedestal of one memory at zero input.
-The memory samples on p1e from the clock generator and then holds against a
-source at its own sampling level. The run ``make relation`` at tt gave the
-following line, with a largest residual of 2 nm.
-
-    Wp = 1.266 Wn + 0.0046 um        (tt, schematic)
-
-The published line for the 0.25 um process, Wp = 0.97 Wn + 6.4 um, does not
-carry over. Its large offset belongs to that process, while on sg13_lv the
-two channels balance at a near-constant ratio of the widths, set by the
-ratio of the channel charges at a gate level of 0.58 V. The cell uses
-Wn = 0.6 um and Wp = 0.77 um.
+For each NMOS width from 0.15 to 0.6 um, the relation bench finds by
+regula falsi the PMOS width that zeroes the pedestal of one memory at zero
+input. The memory samples on p1e from the clock generator and then holds
+against a source at its own sampling level, taken from a transient,
+because the bootstrapped gate has no DC level. Where a run's operating
+point fails, it is repeated from zero on a 5 ns supply ramp. The published
+line for the 0.25 um process, Wp = 0.97 Wn + 6.4 um, does not carry over.
+Its large offset belongs to that process, while on sg13_lv the two channels
+balance at a near-constant ratio of the widths.
 
 The run ``make relation-corners`` gives the line at each corner, and
 ``make plots`` draws them with the drift of slope and offset in
-``relation.png``. The following table gives the lines, on the schematic.
+``relation.png``. The following table gives the lines on the schematic,
+and the PMOS width that balances the 0.15 um NMOS of the cell.
 
-=========  ======  ===============  =========================
-Corner     Slope   Offset           Residual
-=========  ======  ===============  =========================
-tt         1.266   +0.005 um        0.002 um
-ss_cold    none                     search did not converge
-ff_hot     1.437   -0.053 um        0.005 um
-sf_cold    1.090   +0.084 um        0.053 um
-fs_hot     1.482   -0.055 um        0.010 um
-=========  ======  ===============  =========================
+=========  ======  ===========  =========  ================
+Corner     Slope   Offset       Residual   Wp at 0.15 um
+=========  ======  ===========  =========  ================
+tt         none, the search stopped between 1.1192 and 1.1193 um
+ss_cold    2.321   +0.071 um    0.044 um   0.416 um
+ff_hot     1.974   +0.099 um    0.045 um   0.378 um
+sf_cold    1.638   +0.144 um    0.090 um   0.402 um
+fs_hot     2.606   -0.004 um    0.069 um   0.387 um
+=========  ======  ===========  =========  ================
 
-The slope rises by 17% from tt to the hot corners. There the sampling
-level is 0.50 to 0.52 V against 0.58 V at tt (same records), so the NMOS
-half has more overdrive and the PMOS half less, and a wider PMOS is needed
-for the same NMOS. At sf_cold the slope falls to 1.09, with a residual of
-53 nm that shows the points off a straight line, and at ss_cold the search
-stops without a zero inside its tolerance. At both cold corners the gate
-level lies in the dead zone of section 3 (note 12 of the design notes).
-The line is derived again with the boosted gate switch of the chosen
-route.
+At 0.15 um the balancing width stays between 0.38 and 0.42 um over the
+four corners that converged, and the cell uses 0.39 um, which a trial run
+of the relation on a local netlist with the first clock generator gave at
+tt (wp = 2.21 Wn + 0.05 um, not kept in the records). The slope rises
+with the wider NMOS widths, whose bootstrapped charge grows with the
+device, and the residuals of 44 to 90 nm show the points off a straight
+line. At tt the search stopped for one NMOS width without a zero inside
+its 0.5 nA tolerance, where the pedestal jumps between two widths 0.1 nm
+apart. The record keeps the failure.
 
 5. Offset split
 ===============
@@ -380,28 +439,88 @@ The output offset comes from the mirror, since each memory removes its own
 threshold and J mismatch when it samples. The split below is a hand
 calculation from the kit's mismatch parameters (3.9 mV um threshold and
 0.5% um current factor for each NMOS, 2.2 mV um and 0.33% um for each
-PMOS, divided by the root of the gate area) and the device gm at tt from
-an operating point of the mirror with its bias (pair: 92.7 uS at 16.2 uA,
-source unit: 27.0 uS at 5.4 uA).
+PMOS, divided by the root of the gate area), with the pair's gm at tt from
+an operating point of the first cut's mirror (92.7 uS at 16.2 uA) and the
+other parts' output sensitivities from 1 mV gate shifts of each device in
+a trial run of the regulated mirror at tt (not kept in the records).
 
-===========================  ========  ===========  ===========
-Part                         Area      Sigma now    Sigma with
-                                                    15 um2 pair
-===========================  ========  ===========  ===========
-Mirror pair, two devices     7.5 um2   191 nA       135 nA
-Input sources, three units   16 um2    27 nA        27 nA
-Output sources, three units  16 um2    27 nA        27 nA
-Total of the mirror                    195 nA       140 nA
-===========================  ========  ===========  ===========
+===============================  ========  ===========
+Part                             Area      Sigma
+===============================  ========  ===========
+Mirror pair, 2.5/3 um            7.5 um2   191 nA
+Six source units, 32/1 um        32 um2    100 nA
+Two boosters, input pairs                  29 nA
+Two cascode amplifiers                     about 20 nA
+Two amplifier loads, 8/1 um      8 um2     7 nA
+Total of the mirror                        about 220 nA
+===============================  ========  ===========
 
-The 195 nA agrees with the 194 nA that the offset row measured over 30
-samples on the schematic, so the rest of the cell (the A and B residual and
-the mirror's regulating amplifiers) adds little. A 30-sample sigma is
-uncertain by about 13%, so the cell aims at 150 nA by hand calculation.
-That needs a pair of about 15 um2 at the same gm/I. In the first cut's
-mirror this doubles the gate capacitance, and with it the input time
-constant, which already misses 3 ns at the hot corners, and four sizings
-tried in the mirror bench all missed 3 ns at tt (note 15 of the design
-notes). A PMOS pair of the same gate capacitance would give 91 nA, but its
-input level leaves B's drain window at ss_cold and ff_hot (same note). The
-aim is not met, and the extracted cell reads 185.0 nA over its 30 samples.
+The source units sit in weak inversion at J's current density, which gives
+them about four times the share of the first cut's 4/4 um units (27 nA for
+three). The offset row measures the cell over 30 samples, and section 1
+gives its figure. Units of 32/4 um would bring the sources to about 33 nA,
+but their replica line comes up too slowly at ss_cold (section 2.9), and a
+PMOS pair with its input held by a loop, the route to the 150 nA aim
+(design review R34), was not built (note 19 of the design notes).
+
+6. Voltage stack of the first cut
+=================================
+
+Each memory of the first cut is an NMOS device with a regulated cascode
+under a cascoded PMOS source J. While a memory samples, its gate switch
+ties the gate to the drain, so the drain sits at the gate level of the
+sampled current. While A holds, its drain is B's sampling node, and while
+B holds, its drain is the mirror input. The window bench (``make window``,
+recorded in ``runs/window_*.txt``) measures all of these levels on the
+schematic at the five corners and at two crossings of the ranges, fs at
+-40 C and 1.08 V (fs cold) and ff at -40 C and 1.32 V (ff cold).
+
+The following table gives the gate levels, which are also the sampling
+drain levels, and the mirror input over 5 to 25 uA in its pair.
+
+===============  ======  ======  ======  ======  ======  ======
+Corner           Vg at   Vg at   Vg at   Mirror  Mirror  Mirror
+                 10 uA   20 uA   30 uA   5 uA    15 uA   25 uA
+===============  ======  ======  ======  ======  ======  ======
+tt               0.51 V  0.58 V  0.62 V  0.40 V  0.56 V  0.71 V
+ss_cold          0.60 V  0.66 V  0.70 V  0.42 V  0.58 V  0.74 V
+ff_hot           0.42 V  0.50 V  0.57 V  0.36 V  0.58 V  0.78 V
+sf_cold          0.57 V  0.63 V  0.67 V  0.41 V  0.56 V  0.71 V
+fs_hot           0.44 V  0.52 V  0.59 V  0.37 V  0.59 V  0.80 V
+fs cold          0.52 V  0.57 V  0.61 V  0.39 V  0.52 V  0.68 V
+ff cold          0.49 V  0.55 V  0.59 V  0.39 V  0.50 V  0.60 V
+===============  ======  ======  ======  ======  ======  ======
+
+The next table gives the saturation margins, each the drain-source voltage
+less the saturation voltage that the device model reports, and the gate
+switch overdrive (Vgs less the threshold with its body effect) at the gate
+levels of 10 and 30 uA. J is taken at 30 uA in a sampling memory, J at the
+mirror is B's J and cascode together with the mirror's input sources while
+the mirror carries 25 uA, and the memory cascode is the regulated NMOS
+cascode at 30 uA. Margins below 50 mV miss the window.
+
+===============  =======  =======  =======  =============  =============
+Corner           J at     J at     Memory   NMOS switch    PMOS switch
+                 30 uA    mirror   cascode  10 / 30 uA     10 / 30 uA
+===============  =======  =======  =======  =============  =============
+tt               +0.050   -0.021   +0.040   +0.17 / +0.05  -0.02 / +0.10
+ss_cold          -0.050   -0.091   +0.147   -0.11 / -0.22  -0.01 / +0.10
+ff_hot           +0.060   -0.069   -0.123   +0.50 / +0.34  -0.01 / +0.15
+sf_cold          -0.029   -0.063   +0.124   -0.06 / -0.16  +0.05 / +0.16
+fs_hot           +0.063   -0.092   -0.099   +0.44 / +0.28  -0.08 / +0.08
+fs cold          +0.027   -0.037   +0.080   +0.06 / -0.05  -0.07 / +0.03
+ff cold          +0.045   +0.003   +0.060   +0.35 / +0.25  -0.04 / +0.07
+===============  =======  =======  =======  =============  =============
+
+Three faults show in these figures. At 1.08 V and -40 C no switch half has
+overdrive over the whole range, and J has no room at 30 uA. At the hot
+corners the memory cascode leaves saturation at 30 uA (-0.12 V at ff_hot),
+and the mirror input reaches 0.78 to 0.80 V at 25 uA, where B's J stack and
+the mirror's input sources leave saturation. The own row
+window_mirror_level holds that last margin to 50 mV at every corner.
+
+The tt noise of the first cut is 48.0 nA with the mirror integrated to
+10 MHz, and 54.9 nA with the mirror taken at the load's gate to 1 GHz,
+where its part is 28.0 nA (``make noise-record``, note 9 of the design
+notes). Its ff_hot step error
+is -4.7%, mostly from the hot-corner saturation above.

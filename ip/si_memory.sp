@@ -1,32 +1,64 @@
 * ------------------------------------------------------------------------------
-* si_memory.sp    second-generation current memory, regulated cascode
+* si_memory.sp    second-generation current memory, regulated cascodes
 * ------------------------------------------------------------------------------
 * The gate switch ends on port s and the memory gate is port g. The level
 * above joins them, and the loop bench breaks the sampling loop there.
-.subckt si_memory vdd vss in d s g ph phb phe pheb vbp vcp wn=0.6u wp=0.77u
+.subckt si_memory vdd vss in d s g ph phb phe pheb vbp vcp vrj vbn wn=0.15u wp=0.39u
 
-* memory device and regulated cascode
-XM    x  g  vss vss sg13_lv_nmos w=1u   l=0.2u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 190 uS at 20 uA: settles in 6 tau, sampled noise 33 nA
-XC    d  r  x   vss sg13_lv_nmos w=8u   l=0.5u  as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ wide: stays saturated with d down to 0.4 V at 30 uA
-XA    r  x  vss vss sg13_lv_nmos w=6u   l=1u    as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ booster, holds x at 0.27 V with 5 uA
-XL    r  vbp vdd vdd sg13_lv_pmos w=4u  l=4u    as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ booster load, one 5 uA unit
+* ------------------------------------------------------------------------------
+* Memory device and regulated cascode
+* ------------------------------------------------------------------------------
+* 1/0.13 um: at least 114 uS at 10 uA, gate 0.45 to 0.75 V
+XM    x   g    vss  vss  sg13_lv_nmos w=1u   l=0.13u      as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* 16/0.3 um: near weak inversion, so the drain can fall to 0.45 V
+XC    d   r    x    vss  sg13_lv_nmos w=16u  l=0.3u  ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+* XA holds x at its own gate voltage. 6/3 um at 2.5 uA puts x below the
+* mirror input at 5 uA at every corner, so that B's cascode stays regulated
+* while B holds 30 uA into the mirror. The device then runs near the edge of
+* saturation when hot, which the regulated x makes harmless.
+XA    r   x    vss  vss  sg13_lv_nmos w=6u   l=3u         as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+* 16/1 um: 2.5 uA at J's current density
+XL    r   vbp  vdd  vdd  sg13_lv_pmos w=16u  l=1u    ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
 
-* bias source J
-XJ    j  vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 20 uA, four units, 8 um fingers as in the bias replica
-XJC   d  vcp j   vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ wide: J and cascode both 50 mV clear of saturation at 30 uA
+* ------------------------------------------------------------------------------
+* Bias source J and regulated cascode
+* ------------------------------------------------------------------------------
+* 128/1 um in 8 um fingers: weak inversion, for the least saturation voltage
+XJ    j   vbp  vdd  vdd  sg13_lv_pmos w=128u l=1u   ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+* 48/0.5 um with inner drain fingers. A wider cascode gains a few mV of
+* saturation margin but slows the booster and loads d, which costs more
+* settling at 125 C and 1.08 V than the margin is worth.
+XJC   d   gc   j    vdd  sg13_lv_pmos w=48u  l=0.5u  ng=4 as=12.72p ad=9.12p  ps=74.12u pd=49.52u
+* J's drain held at vrj
+XJB   vdd vss  j    vrj  gc   vbp  vcp  vbn  si_booster
 
-* gate switch on the early phase
-XSN   d  phe  s  vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}  $ 12 kohm at tt, under the 15 kohm window
-XSP   d  pheb s  vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}  $ 1.266 wn + 0.005 um at tt cancels the NMOS charge
+* ------------------------------------------------------------------------------
+* Gate switch and input gate
+* ------------------------------------------------------------------------------
+* Gate switch on the early phase. The bootstrapped NMOS half has its a side
+* on the drain. The plain PMOS half cancels its charge on the gate at
+* 0.38 to 0.42 um for the 0.15 um NMOS over the corners (width relation).
+XSN   vdd           vss           d             s             phe           pheb          si_bootstrap wswitch={wn}
+XSP   d             pheb_late     s             vdd           sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
 
-* input gate on the main phase
-XIN   in ph   d  vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2 um: 40 mV drop at 10 uA, tt
-XIP   in phb  d  vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the NMOS half
+* The PMOS half sits only tens of millivolts above its threshold at the gate
+* level, so it turns off at the start of the pheb edge, while the bootstrap
+* needs onb well up before it discharges. Two minimum inverters delay its
+* gate, so the halves cross their thresholds within 50 ps at turn-off.
+XPL1  pheb_inverted pheb          vdd           vdd           sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNL1  pheb_inverted pheb          vss           vss           sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPL2  pheb_late     pheb_inverted vdd           vdd           sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNL2  pheb_late     pheb_inverted vss           vss           sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* hold capacitor
-XCH   g  vss cap_cmim w=16u l=16u  $ 0.39 pF: kT/C noise, and charge error under 0.3%
+* 0.5/0.13 um bootstrapped: at most 38 mV at 10 uA, light load on d
+XIN   vdd           vss           d             in            ph            phb           si_bootstrap wswitch=0.5u
+
+* ------------------------------------------------------------------------------
+* Hold capacitor
+* ------------------------------------------------------------------------------
+XCH   g   vss  cap_cmim w=14u l=14u  $ 0.29 pF, set by the settling of B in the cell
 
 * wire load estimate
-CWG   g  vss 5f
-CWD   d  vss 5f
+CWG   g   vss  5f
+CWD   d   vss  5f
 .ends si_memory

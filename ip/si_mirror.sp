@@ -1,76 +1,77 @@
 * ------------------------------------------------------------------------------
-* si_mirror.sp    unity output mirror with regulated cascodes
+* si_mirror.sp    unity output mirror on regulated low-voltage stacks
 * ------------------------------------------------------------------------------
 
-.subckt si_mirror vdd vss in out p1 p1b vbp vcp
+.subckt si_mirror vdd vss in out p1 p1b vbp vcp vrj vbn
 
 * ------------------------------------------------------------------------------
 * Input gate
 * ------------------------------------------------------------------------------
-* 1/0.3 um: 0.3 um has a lower threshold than 0.13 um, 4 kohm at 0.6 V, tt
+* 1/0.3 um: 0.3 um has a lower threshold than 0.13 um
 xgate_n       in        p1       diode     vss  sg13_lv_nmos w=1u   l=0.3u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* 2/0.3 um: carries the gate above 0.55 V, where the NMOS channel weakens
+* 2/0.3 um: carries the gate above 0.55 V, where the NMOS half weakens
 xgate_p       in        p1b      diode     vdd  sg13_lv_pmos w=2u   l=0.3u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Bias sources, three J units on each side
 * ------------------------------------------------------------------------------
-* 4/4 um: the 5 uA unit of J, so the 15 uA tracks J and holds the area
-xsource_in1   tail_in1  vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 4/4 um: 5 uA unit
-xsource_in2   tail_in2  vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 4/4 um: 5 uA unit
-xsource_in3   tail_in3  vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 8/2 um: same W/L as the J cascode for the same tail level, twice the gain
-xshield_in1   diode     vcp      tail_in1  vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 8/2 um: cascode of the unit
-xshield_in2   diode     vcp      tail_in2  vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 8/2 um: cascode of the unit
-xshield_in3   diode     vcp      tail_in3  vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* 32/1 um: one 5 uA unit at J's current density, so that vrj fits its
+* drain and the boosters' fold sources share the line
+xsource_in1   tail_in   vbp      vdd       vdd  sg13_lv_pmos w=32u  l=1u   ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+xsource_in2   tail_in   vbp      vdd       vdd  sg13_lv_pmos w=32u  l=1u   ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+xsource_in3   tail_in   vbp      vdd       vdd  sg13_lv_pmos w=32u  l=1u   ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+xsource_out1  tail_out  vbp      vdd       vdd  sg13_lv_pmos w=32u  l=1u   ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+xsource_out2  tail_out  vbp      vdd       vdd  sg13_lv_pmos w=32u  l=1u   ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+xsource_out3  tail_out  vbp      vdd       vdd  sg13_lv_pmos w=32u  l=1u   ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
 
-* 4/4 um: 5 uA unit, matched to the input side
-xsource_out1  tail_out1 vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 4/4 um: 5 uA unit
-xsource_out2  tail_out2 vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 4/4 um: 5 uA unit
-xsource_out3  tail_out3 vbp      vdd       vdd  sg13_lv_pmos w=4u   l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 8/2 um: cascode of the unit, matched to the input side
-xshield_out1  out       vcp      tail_out1 vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 8/2 um: cascode of the unit
-xshield_out2  out       vcp      tail_out2 vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 8/2 um: cascode of the unit
-xshield_out3  out       vcp      tail_out3 vdd  sg13_lv_pmos w=8u   l=2u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+* ------------------------------------------------------------------------------
+* Regulated PMOS cascodes
+* ------------------------------------------------------------------------------
+* 16/0.5 um: three times the current density of J's cascode, to keep the
+* diode node light. It is still 50 mV clear at ss, 125 C, 1.08 V.
+xshield_in    diode     gate_in  tail_in   vdd  sg13_lv_pmos w=16u  l=0.5u ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+* 48/0.5 um: J's cascode density, so its gate sits where J's booster sits
+xshield_out   out       gate_out tail_out  vdd  sg13_lv_pmos w=48u  l=0.5u ng=4 as=12.72p ad=9.12p  ps=74.12u pd=49.52u
+
+xboost_in     vdd vss tail_in  vrj gate_in  vbp vcp vbn  si_booster
+xboost_out    vdd vss tail_out vrj gate_out vbp vcp vbn  si_booster
+
+* The input cascode has a third of the gate area of the output one. Its
+* booster gets the difference back as a capacitor, or its loop keeps only
+* 30 degrees of phase margin.
+xcomp_gate    gate_in   vdd      cap_cmim  w=8u   l=8u  $ 0.1 pF
 
 * ------------------------------------------------------------------------------
 * Signal pair
 * ------------------------------------------------------------------------------
-* 2.5/3 um: 0.55 V at 15 uA, small enough for 2.8 ns at 5 uA
+* 2.5/3 um: its input sits at 0.39 V at 5 uA at tt, above the source of
+* B's cascode, and its offset stays under 200 nA
 xpair_in      drain_in  diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
-* 2.5/3 um: matched to the input device
 xpair_out     drain_out diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
 
 * ------------------------------------------------------------------------------
-* Regulated cascodes
+* Regulated NMOS cascodes
 * ------------------------------------------------------------------------------
-* The pair drains sit at the gate level of the amplifiers, about 0.29 V at
-* tt. The amplifiers have the pair length, so that this level follows the
-* input node at 5 uA over the corners and the input cascode keeps its drop.
+* The amplifiers hold both pair drains at their own gate voltage. At 5 uA
+* the diode node comes within 0.1 V of that level, so the input cascode
+* runs in its linear region there. At 125 C the pair leaves saturation
+* above 15 uA, which costs little ratio while both drains are held at the
+* same level.
 
-* 8/0.5 um: wide, so that it still passes 5 uA with 0.1 V across it
+* 8/0.5 um: passes 5 uA with 0.1 V across it. The two cascodes must match,
+* because unequal gate voltages reach the pair drains through the finite
+* amplifier gain, and the pair's conductance at 125 C turns that into
+* about 2% of ratio.
 xcascode_in   diode     reg_in   drain_in  vss  sg13_lv_nmos w=8u   l=0.5u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 8/0.5 um: matched to the input cascode
 xcascode_out  out       reg_out  drain_out vss  sg13_lv_nmos w=8u   l=0.5u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 1.2/3 um: pair length, sets the drain level, 30 dB of gain at tt
+* 1.2/3 um: pair length, so that the drain level follows the diode node over
+* the corners
 xamp_in       reg_in    drain_in vss       vss  sg13_lv_nmos w=1.2u l=3u   as=0.408p ad=0.408p ps=3.08u  pd=3.08u
-* 1.2/3 um: matched to the input amplifier
 xamp_out      reg_out   drain_out vss      vss  sg13_lv_nmos w=1.2u l=3u   as=0.408p ad=0.408p ps=3.08u  pd=3.08u
-* 1/4 um: a quarter of the J unit, 1.25 uA
-xload_in      reg_in    vbp      vdd       vdd  sg13_lv_pmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* 1/4 um: a quarter of the J unit
-xload_out     reg_out   vbp      vdd       vdd  sg13_lv_pmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* 8/1 um: a quarter of the source unit, 1.25 uA
+xload_in      reg_in    vbp      vdd       vdd  sg13_lv_pmos w=8u   l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xload_out     reg_out   vbp      vdd       vdd  sg13_lv_pmos w=8u   l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
-* Each amplifier output carries about 20 fF so that its loop crosses over
-* near 70 MHz with at least 70 degrees of margin at every corner.
 xcomp_in      reg_in    vss      cap_cmim  w=3.6u l=3.6u  $ 20 fF
 xcomp_out     reg_out   vss      cap_cmim  w=3.6u l=3.6u  $ as xcomp_in
 

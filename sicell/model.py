@@ -35,34 +35,66 @@ class FitError(ValueError):
 # ------------------------------------------------------------------------------
 BIAS = spice.BIAS
 
-# memory sampling with its phases held, input swept
+# Memory sampling, input stepped through plateaus. The bootstrapped
+# switches have no DC state, so both phases rise once after the bootstraps
+# have charged, and each plateau is read at its end.
 SAMPLING = BIAS + """
-VPH   ph  0 {vdd}
-VPE   pe  0 {vdd}
-VPHB  phb 0 0
-VPEB  peb 0 0
-IIN   0 in 0
-XMEM  vdd 0 in d g g ph phb pe peb vbp vcp si_memory
-.dc IIN -<sweep>u <sweep>u 0.25u
+VPH   ph  0 pwl(0 0 19n 0 19.2n {vdd})
+VPE   pe  0 pwl(0 0 19n 0 19.2n {vdd})
+VPHB  phb 0 pwl(0 {vdd} 19n {vdd} 19.2n 0)
+VPEB  peb 0 pwl(0 {vdd} 19n {vdd} 19.2n 0)
+IIN   0 in pwl(<plateaus>)
+RIN   in 0 1g
+XMEM  vdd 0 in d g g ph phb pe peb vbp vcp vrj vbn si_memory
+.option method=gear reltol=1e-4
+.tran 0.1n <end> 0 0.1n
+.save v(d) v(in)
 .control
 run
-wrdata sampling.txt v(d) v(in)
+<measures>
 .endc
 """
 
 # mirror input level over its current, output into a sampling load memory
 MIRROR_LEVEL = BIAS + """
-VP1   p1  0 {vdd}
-VP1B  p1b 0 0
-IIN   0 min 0
-XMIR  vdd 0 min lin p1 p1b vbpm vcpm si_mirror
-XLOAD vdd 0 lin ld lg lg p1 p1b p1 p1b vbp vcp si_memory
-.dc IIN -<sweep>u <sweep>u 0.25u
+VP1   p1  0 pwl(0 0 19n 0 19.2n {vdd})
+VP1B  p1b 0 pwl(0 {vdd} 19n {vdd} 19.2n 0)
+IIN   0 min pwl(<plateaus>)
+XMIR  vdd 0 min lin p1 p1b vbpm vcpm vrjm vbnm si_mirror
+XLOAD vdd 0 lin ld lg lg p1 p1b p1 p1b vbp vcp vrj vbn si_memory
+.option method=gear reltol=1e-4
+.tran 0.1n <end> 0 0.1n
+.save v(min)
 .control
 run
-wrdata mirror_level.txt v(min)
+<measures>
 .endc
 """
+PLATEAU_NS = 40
+FIRST_NS = 200
+
+
+def plateau_deck(template, sweep, nodes):
+    """Deck that steps IIN from -sweep to +sweep uA in 0.25 uA plateaus, and the currents in A."""
+    currents = numpy.arange(-sweep, sweep + 1e-9, 0.25)
+    points = [f"0 {currents[0]:g}u"]
+    measures = []
+    for k, current in enumerate(currents):
+        start = FIRST_NS + PLATEAU_NS * k
+        end = start + PLATEAU_NS - 1
+        points.append(f"{start}n {current:g}u {end}n {current:g}u")
+        for node in nodes:
+            measures.append(f"meas tran {node}_{k} find v({node}) at={end - 0.5}n")
+    body = template.replace("<plateaus>", " ".join(points)).replace("<measures>", "\n".join(measures))
+    body = body.replace("<end>", f"{FIRST_NS + PLATEAU_NS * len(currents)}n")
+    return body, currents * 1e-6
+
+
+def plateau_levels(name, template, sweep, nodes):
+    body, currents = plateau_deck(template, sweep, nodes)
+    figures = spice.run(name, body, expect=[f"{node}_{k}" for node in nodes for k in range(len(currents))])
+    return currents, [numpy.array([figures[f"{node}_{k}"] for k in range(len(currents))]) for node in nodes]
+
 
 # holding memory, gate held at a sampling level, drain forced
 HELD = BIAS + """
@@ -70,7 +102,7 @@ VOFF  off 0 0
 VON   on  0 {vdd}
 VG    g   0 0.5 ac 1
 VD    d   0 0.5
-XMEM  vdd 0 d d open g off on off on vbp vcp si_memory
+XMEM  vdd 0 d d open g off on off on vbp vcp vrj vbn si_memory
 """
 
 GATE = HELD + """
@@ -89,7 +121,7 @@ VDD   vdd 0 pwl(0 0 5n {vdd})
 VREF  vref 0 pwl(0 0 5n {vdd})
 IREF  vref iref 10u
 RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
+XBIAS vdd 0 iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
 VCLK  clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK  clks clk 200
 XCLK  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
@@ -108,7 +140,7 @@ VMIN  src in 0
 .ic v(src)={vdd/2}
 VWIN  window 0 pulse(0 1 2n 1n 1n 35n 50n)
 VLEVEL level 0 pwl(<input>)
-XCORE vdd 0 in db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp si_core
+XCORE vdd 0 in db p1 p1b p1e p1eb p2 p2b p2e p2eb vbp vcp vrj vbn si_core
 SHOLD db h p1 0 hold_switch
 VHOLD h 0 pwl(<receiver>)
 .model hold_switch sw vt={vdd/2} vh=0.05 ron=10 roff=1e12
@@ -124,7 +156,7 @@ wrdata core.txt i(VMIN) i(VHOLD) v(p1e) v(p2e) <gate>
 # B's input gate is read by device name, from whichever netlist of si_core
 # the run gets. PSP gives ids from whichever pin acts as drain and flags
 # the interchange in sdint.
-SCHEMATIC_GATE = (("xb.xin", "nmos", 1), ("xb.xip", "pmos", 1))
+SCHEMATIC_GATE = (("xb.xin.xs", "nmos", -1),)
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_(nmos|pmos)\b", re.IGNORECASE)
 
 
@@ -160,7 +192,7 @@ CDB   db 0 40f
 SB    db bl p2 0 hold_switch
 VBL   bl 0 pwl(<source>)
 VMIN  db min 0
-XMIR  vdd 0 min mout p1 p1b vbpm vcpm si_mirror
+XMIR  vdd 0 min mout p1 p1b vbpm vcpm vrjm vbnm si_mirror
 VMOUT mout lo 0
 VLOAD lo 0 pwl(<load>)
 .model hold_switch sw vt={vdd/2} vh=0.05 ron=10 roff=1e12
@@ -464,15 +496,13 @@ def sequence(levels=LEVELS, settle=SETTLE_PERIODS):
 
 
 def sampling_levels(folder):
-    spice.run("sampling", SAMPLING.replace("<sweep>", f"{SWEEP:g}"))
-    current, (drain, pin) = load(os.path.join(folder, "sampling.txt"), 2)
+    current, (drain, pin) = plateau_levels("sampling", SAMPLING, SWEEP, ("d", "in"))
     gm = float(1.0 / numpy.interp(0.0, current, numpy.gradient(drain, current)))
     return current, drain, pin, gm
 
 
 def mirror_levels(folder):
-    spice.run("mirror_level", MIRROR_LEVEL.replace("<sweep>", f"{MIRROR_SWEEP:g}"))
-    current, (pin,) = load(os.path.join(folder, "mirror_level.txt"), 1)
+    current, (pin,) = plateau_levels("mirror_level", MIRROR_LEVEL, MIRROR_SWEEP, ("min",))
     return current, pin
 
 

@@ -42,6 +42,38 @@ def step_gain_error(inputs, outputs, sign):
     return 100.0 * (gain - 1.0)
 
 
+def step_residual(inputs, held, sign):
+    """Residual of the first held gate level after a step, as a share of the step in the gate.
+
+    held[k] is the gate level that holds input sample k. The step level must
+    last three samples, and the third is taken as settled.
+    """
+    moved = numpy.nonzero(sign * inputs > 0.5 * FULL_SCALE)[0]
+    if len(moved) == 0:
+        raise ValueError(f"no step of sign {sign:+d} in the input")
+    first = int(moved[0])
+    if first < 1 or first + 2 >= min(len(inputs), len(held)):
+        raise ValueError("the step has no sample before it or too few after it")
+    if not numpy.all(numpy.abs(inputs[first:first + 3] - inputs[first]) < 0.01 * FULL_SCALE):
+        raise ValueError("the step level does not last three samples")
+    before, start, settled = held[first - 1], held[first], held[first + 2]
+    if settled == before:
+        raise ValueError("the held gate did not move with the step")
+    return 100.0 * (start - settled) / (settled - before)
+
+
+def held_levels(time, gate, own_phase, sample_ends, high):
+    """Gate level just before each fall of the other memory's early phase, one per input sample."""
+    ends = samples.fall_starts(time, own_phase, high) - samples.LEAD
+    levels = []
+    for end in sample_ends:
+        later = ends[ends > end]
+        if len(later) == 0:
+            break
+        levels.append(samples.window_mean(time, gate, later[0]))
+    return numpy.array(levels)
+
+
 def zero_figures(inputs, outputs, settle=SETTLE):
     if len(inputs) != len(outputs) or len(inputs) < settle + 2:
         raise ValueError("input and output records differ in length or are too short")
@@ -65,6 +97,24 @@ def read_samples(folder, vdd):
     return inputs, outputs
 
 
+def settling_figures(folder, vdd, inputs):
+    """A's residual in its hold (p2), and B's in its hold in the next p1, which carries A's."""
+    time, columns = samples.read_columns(os.path.join(folder, "gates.txt"), ("ga", "gb", "p1e", "p2e"))
+    ends = samples.fall_starts(time, columns["p1e"], vdd) - samples.LEAD
+    ends = ends[ends - samples.WIDTH >= time[0]]
+    if len(ends) != len(inputs):
+        raise ValueError("gate record and pin record have different samples")
+    held_a = held_levels(time, columns["ga"], columns["p2e"], ends, vdd)
+    held_b = held_levels(time, columns["gb"], columns["p1e"], ends + samples.LEAD + 1e-12, vdd)
+    figures = {}
+    for name, held in (("a", held_a), ("b", held_b)):
+        residuals = [step_residual(inputs, held, sign) for sign in (+1, -1)]
+        figures[f"settling_{name}_pos_pct"] = residuals[0]
+        figures[f"settling_{name}_neg_pct"] = residuals[1]
+    figures["settling_pct"] = max(abs(figures["settling_b_pos_pct"]), abs(figures["settling_b_neg_pct"]))
+    return figures
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("pattern", "step", "zero", "thd"):
         raise ValueError("usage: python3 -m sicell.post pattern|step|zero|thd")
@@ -80,6 +130,12 @@ def main(argv):
         figures = {"gain_error_pos_pct": positive, "gain_error_neg_pct": negative}
         print(f"gain_error_pct = {positive:.4f}")
         print(f"gain_error_pct = {negative:.4f}")
+        # Without settling figures their rows fail as unmeasured, while the
+        # gain error, which a broken hold can still produce, is printed.
+        try:
+            figures.update(settling_figures(folder, vdd, inputs))
+        except ValueError as error:
+            print(f"post: no settling figures: {error}", file=sys.stderr)
     elif kind == "zero":
         figures = zero_figures(inputs, outputs)
     else:

@@ -9,43 +9,54 @@ import numpy
 
 from sicell import samples, spice
 
-NMOS_WIDTHS = (0.15, 0.2, 0.3, 0.5, 0.75, 1.0, 1.5, 2.0)
-PMOS_LIMITS = (0.15, 10.0)
+NMOS_WIDTHS = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6)
+PMOS_LIMITS = (0.15, 4.0)
 TOLERANCE = 0.5e-9
 ITERATIONS = 10
 
-LEVEL = spice.BIAS + """
-VPH   ph  0 {vdd}
-VPE   pe  0 {vdd}
-VPHB  phb 0 0
-VPEB  peb 0 0
+SUPPLY = """
+VDD   vdd 0 SUPPLY
+VREF  vref 0 SUPPLY
+IREF  vref iref 10u
+RREF  vref iref 10meg
+XBIAS vdd 0 iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
+"""
+
+# Sampling level at zero input. The bootstrapped gate switch has no DC
+# state, so both phases rise once after the bootstraps have charged.
+LEVEL = SUPPLY + """
+VPH   ph  0 pwl(0 0 19n 0 19.2n {vdd})
+VPHB  phb 0 pwl(0 {vdd} 19n {vdd} 19.2n 0)
+VPE   pe  0 pwl(0 0 19n 0 19.2n {vdd})
+VPEB  peb 0 pwl(0 {vdd} 19n {vdd} 19.2n 0)
 RSRC  in  mid 10meg
 VMID  mid 0 {vdd/2}
-XMEM  vdd 0 in d g g ph phb pe peb vbp vcp si_memory
+XMEM  vdd 0 in d g g ph phb pe peb vbp vcp vrj vbn si_memory
+.option method=gear reltol=1e-4
+.tran 0.05n STOP 0 0.05n START
+.save v(d)
 .control
-op
-print v(d)
-let level = v(d)
-echo "level = $&level"
+run
+meas tran level find v(d) at=STOP
 .endc
 """
 
 # One memory with zero input: it samples on p1e, then holds during p2
 # against a source at its own sampling level, which stands for the next
 # stage's input.
-PEDESTAL = spice.BIAS + """
+PEDESTAL = SUPPLY + """
 VCLK  clks 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 RCLK  clks clk 200
 XCLK  vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
 RSRC  in  mid 10meg
 CSRC  in  0   50f
 VMID  mid 0 {vdd/2}
-XMEM  vdd 0 in d g g p1 p1b p1e p1eb vbp vcp si_memory wn=WNu wp=WPu
+XMEM  vdd 0 in d g g p1 p1b p1e p1eb vbp vcp vrj vbn si_memory wn=WNu wp=WPu
 SHOLD d   h   p2 0 hold_switch
 VHOLD h   0   LEVEL
 .model hold_switch sw vt={vdd/2} vh=0.05 ron=1k roff=1e12
 .option method=gear reltol=1e-4
-.tran 0.05n 150n 0 0.05n
+.tran 0.05n STOP 0 0.05n START
 .save i(VHOLD) v(p2e)
 .control
 run
@@ -54,11 +65,21 @@ wrdata NAME.txt i(VHOLD) v(p2e)
 """
 
 
+def started(name, template, expect=(), stop="150n", ramped="400n"):
+    """Run a deck from its operating point, or from zero on a 5 ns supply ramp where that fails."""
+    body = template.replace("SUPPLY", "{vdd}").replace("STOP", stop).replace("START", "")
+    try:
+        return spice.run(name, body, expect=expect)
+    except spice.SimulationError:
+        body = template.replace("SUPPLY", "pwl(0 0 5n {vdd})").replace("STOP", ramped).replace("START", "uic")
+        return spice.run(name + "_ramp", body, expect=expect)
+
+
 def pedestal(wn, wp, level, vdd, folder):
     name = f"pedestal_{wn:.3f}_{wp:.4f}".replace(".", "p")
     body = PEDESTAL.replace("WN", f"{wn:.4f}").replace("WP", f"{wp:.4f}")
     body = body.replace("LEVEL", f"{level:.6f}").replace("NAME", name)
-    spice.run(name, body)
+    started(name, body)
     time, columns = samples.read_columns(os.path.join(folder, name + ".txt"), ("current", "p2e"))
     taken = samples.take(time, columns["current"], columns["p2e"], vdd)
     if len(taken) < 2:
@@ -106,7 +127,7 @@ def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    level = spice.run("level", LEVEL, expect=("level",))["level"]
+    level = started("level", LEVEL, expect=("level",))["level"]
 
     rows = []
     for wn in NMOS_WIDTHS:

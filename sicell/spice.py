@@ -16,7 +16,7 @@ VDD   vdd 0 {vdd}
 VREF  vref 0 {vdd}
 IREF  vref iref 10u
 RREF  vref iref 10meg
-XBIAS vdd 0 iref vbp vcp vbpm vcpm si_bias
+XBIAS vdd 0 iref vbp vcp vrj vbn vbpm vcpm vrjm vbnm si_bias
 """
 
 

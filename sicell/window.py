@@ -7,132 +7,265 @@ import sys
 
 import numpy
 
-from sicell import spice, units
+from sicell import netlist, spice
 
-GATE_LEVELS = numpy.round(numpy.arange(0.30, 0.9001, 0.01), 3)
+# memory devices by role, the rest are found by where they sit
+STACK = ("xj", "xjc")
+CORE = ("xm", "xc")
+CASCODE_BOOSTER = ("xa", "xl")
+PHASE_DELAY = ("xpl1", "xnl1", "xpl2", "xnl2")
+STACK_MARGIN = 0.05
+
+# sampling plateaus, input current in uA, and the end of each in ns
+PLATEAUS = (-10.5, -10.0, -9.5, -0.5, 0.0, 0.5, 9.5, 10.0, 10.5)
+PLATEAU_NS = 60
+START_NS = 20
+SETTLE_NS = 200
+
+# drain levels of the switch map
+MAP_LEVELS = numpy.round(numpy.arange(0.30, 0.9001, 0.025), 3)
+MAP_NS = 20
+TEST_CURRENT = 1e-6
 
 BIAS = spice.BIAS
 
-MEMORY = BIAS + """
-VPH   ph  0 {vdd}
-VPE   pe  0 {vdd}
-VPHB  phb 0 0
-VPEB  peb 0 0
-IIN   0 in 0
-XMEM  vdd 0 in d g g ph phb pe peb vbp vcp si_memory
-.dc IIN -10.5u 10.5u 0.5u
+# Sampling memory: both phases rise once after the bootstraps have
+# charged, and the input steps through its plateaus.
+SAMPLING = BIAS + """
+VPH   ph  0 pwl(0 0 START 0 START1 {vdd})
+VPHB  phb 0 pwl(0 {vdd} START {vdd} START1 0)
+VPE   pe  0 pwl(0 0 START 0 START1 {vdd})
+VPEB  peb 0 pwl(0 {vdd} START {vdd} START1 0)
+IIN   0 in pwl(LEVELS)
+RIN   in  0 1g
+XMEM  vdd 0 in d g g ph phb pe peb vbp vcp vrj vbn si_memory
+ITEST 0 g TEST
+.option method=gear reltol=1e-4
+.tran 0.05n END 0 0.1n
+.save v(in) v(d) v(g) OUTS PARAMETERS
 .control
 run
-let gm = 1 / abs(deriv(v(d)))
-let input_drop = v(in) - v(d)
-wrdata memory.txt v(d) gm input_drop
+MEASURES
 .endc
 """
 
-# A holding memory, its gate held at GATE with the switch open and its
-# drain forced to DRAIN
+# A holding memory, gate and drain forced, early phase low
 HELD = BIAS + """
 VOFF  off 0 0
 VON   on  0 {vdd}
 VG    g   0 GATE
 VD    d   0 DRAIN
-XMEM  vdd 0 d d open g off on off on vbp vcp si_memory
+XMEM  vdd 0 d d open g off on off on vbp vcp vrj vbn si_memory
 """
 
-# The gate at its 20 uA sampling level, and the drain moved by 0.21 V each
-# way
 HOLDING = HELD + """
-.dc VD LOW HIGH 0.01
+.dc VD LOW HIGH 0.005
 .control
 run
 wrdata holding.txt i(VD)
 .endc
 """
 
-# J and its cascode at 30 uA, against the saturation voltage that the
-# device model reports, and the gate switch overdrive at 30 and 10 uA
-MARGIN = MEMORY.replace("IIN   0 in 0", "IIN   0 in 10u").split(".dc")[0] + """
+HOLDING_MARGINS = HELD + """
 .control
 op
-let source_j = v(vdd) - v(xmem.j)
-let source_c = v(xmem.j) - v(d)
-let margin_j = source_j - abs(@n.xmem.xj.nsg13_lv_pmos[vdss])
-let margin_c = source_c - abs(@n.xmem.xjc.nsg13_lv_pmos[vdss])
-let margin_m = v(xmem.x) - @n.xmem.xm.nsg13_lv_nmos[vdss]
-let margin_cascode = v(d) - v(xmem.x) - @n.xmem.xc.nsg13_lv_nmos[vdss]
-let drive_n30 = @n.xmem.xsn.nsg13_lv_nmos[vgt]
-let drive_p30 = @n.xmem.xsp.nsg13_lv_pmos[vgt]
-echo "margin_j = $&margin_j"
-echo "margin_c = $&margin_c"
-echo "margin_m = $&margin_m"
-echo "margin_cascode = $&margin_cascode"
-echo "drive_n30 = $&drive_n30"
-echo "drive_p30 = $&drive_p30"
-alter IIN dc = -10u
-op
-let drive_n10 = @n.xmem.xsn.nsg13_lv_nmos[vgt]
-let drive_p10 = @n.xmem.xsp.nsg13_lv_pmos[vgt]
-echo "drive_n10 = $&drive_n10"
-echo "drive_p10 = $&drive_p10"
+MEASURES
 .endc
 """
 
-# The mirror input, which is B's drain while B drives the mirror, over
-# 5 to 25 uA in the pair, and the margin of the mirror's input sources at
-# 25 uA
+# Mirror input over 5 to 25 uA in its pair, output on a 0.55 V load
 MIRROR = BIAS + """
 VP1   p1  0 {vdd}
 VP1B  p1b 0 0
 IIN   0 min 0
-XMIR  vdd 0 min mout p1 p1b vbpm vcpm si_mirror
+XMIR  vdd 0 min mout p1 p1b vbpm vcpm vrjm vbnm si_mirror
 VOUT  mout 0 0.55
 .dc IIN -10u 10u 1u
 .control
 run
 wrdata mirror.txt v(min)
-alter IIN dc = 10u
-op
-let margin_source = v(vdd) - v(xmir.tail_in1) - abs(@n.xmir.xsource_in1.nsg13_lv_pmos[vdss])
-let margin_shield = v(xmir.tail_in1) - v(xmir.diode) - abs(@n.xmir.xshield_in1.nsg13_lv_pmos[vdss])
-echo "margin_source = $&margin_source"
-echo "margin_shield = $&margin_shield"
 .endc
 """
 
-# J of B and its cascode while B holds with its drain at the mirror's
-# 25 uA input level
-HELD_AT_MIRROR = HELD + """
-.control
-op
-let margin_j = v(vdd) - v(xmem.j) - abs(@n.xmem.xj.nsg13_lv_pmos[vdss])
-let margin_c = v(xmem.j) - v(d) - abs(@n.xmem.xjc.nsg13_lv_pmos[vdss])
-echo "margin_j = $&margin_j"
-echo "margin_c = $&margin_c"
-.endc
-"""
 
-# Each switch half alone, its drain 1 mV from its source, with the
-# gate fully on and the bulk at its rail.
-SWITCH = """
-VDD   vdd 0 {vdd}
-VG    g   0 0.5
-VT    t   g 1m
-XSN   t vdd g 0   sg13_lv_nmos w={wn} l=0.13u
-VU    u   g 1m
-XSP   u 0   g vdd sg13_lv_pmos w={wp} l=0.13u
-.dc VG 0.30 0.9001 0.01
+# ------------------------------------------------------------------------------
+# Devices of the memory
+# ------------------------------------------------------------------------------
+def memory_devices(cells):
+    """Devices of instance xmem of si_memory whose margin is judged, as {role: [Device]}.
+
+    The switches are told by the ports of si_memory that they join, so the
+    memory is flattened on its own port names.
+    """
+    ports = cells["si_memory"][0]
+    devices = netlist.flatten(cells, "si_memory", "xmem", ports)
+    drain, switch_end, source_in = "d", "s", "in"
+    roles = {"stack": [], "core": [], "booster": []}
+    for device in devices:
+        local = device.name.split(".")[1]
+        ends = {device.drain, device.source}
+        if "si_bootstrap" in device.cells:
+            continue
+        if ends == {drain, switch_end} or source_in in ends or local in PHASE_DELAY:
+            continue
+        if "si_booster" in device.cells or local in CASCODE_BOOSTER:
+            roles["booster"].append(device)
+        elif local in STACK:
+            roles["stack"].append(device)
+        elif local in CORE:
+            roles["core"].append(device)
+        else:
+            raise netlist.NetlistError(f"{device.name} has no role in the window")
+    for role, members in roles.items():
+        if not members:
+            raise netlist.NetlistError(f"si_memory has no {role} devices")
+    return roles
+
+
+def booster_outputs(cells):
+    """Nodes of si_memory that a booster drives, as vector names."""
+    ports, body = cells["si_memory"]
+    outputs = []
+    for words in body:
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional and positional[-1] == "si_booster":
+            outputs.append(f"xmem.{positional[4]}".lower())
+    if not outputs:
+        raise netlist.NetlistError("si_memory has no si_booster")
+    return outputs
+
+
+def margin_lines(devices, tag, at=None):
+    """Control lines that print vds less vdss of each device."""
+    lines = []
+    for index, device in enumerate(devices):
+        vds, vdss = device.vector("vds"), device.vector("vdss")
+        if at is None:
+            lines.append(f"let margin = abs({vds}) - abs({vdss})")
+        else:
+            lines.append(f"meas tran vds_{tag}_{index} find {vds} at={at}")
+            lines.append(f"meas tran vdss_{tag}_{index} find {vdss} at={at}")
+            lines.append(f"let margin = abs(vds_{tag}_{index}) - abs(vdss_{tag}_{index})")
+        lines.append(f'echo "margin_{tag}_{index} = $&margin"')
+    return lines
+
+
+def read_margins(figures, devices, tag):
+    values = []
+    for index, device in enumerate(devices):
+        key = f"margin_{tag}_{index}"
+        if key not in figures:
+            raise spice.SimulationError(f"no margin for {device.name} ({tag})")
+        values.append((figures[key], device.name))
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Sampling memory
+# ------------------------------------------------------------------------------
+def plateau_ends():
+    return [SETTLE_NS + PLATEAU_NS * (k + 1) - 1 for k in range(len(PLATEAUS))]
+
+
+def sampling_deck(roles, outputs, test_current):
+    points = [f"0 {PLATEAUS[0]}u"]
+    for k, level in enumerate(PLATEAUS):
+        start = SETTLE_NS + PLATEAU_NS * k
+        points.append(f"{start}n {level}u {start + PLATEAU_NS - 1}n {level}u")
+    devices = [device for members in roles.values() for device in members]
+    ends = plateau_ends()
+    measures = []
+    for k, end in enumerate(ends):
+        for node in ("in", "d", "g"):
+            measures.append(f"meas tran {node}_{k} find v({node}) at={end}n")
+        for index, out in enumerate(outputs):
+            measures.append(f"meas tran out{index}_{k} find v({out}) at={end}n")
+    for k in (PLATEAUS.index(-10.0), PLATEAUS.index(10.0)):
+        measures += margin_lines(devices, f"p{k}", at=f"{ends[k]}n")
+    body = SAMPLING.replace("LEVELS", " ".join(points)).replace("TEST", f"{test_current:g}")
+    body = body.replace("START1", f"{START_NS - 1 + 0.2}n").replace("START", f"{START_NS - 1}n")
+    body = body.replace("END", f"{ends[-1] + 1}n")
+    body = body.replace("OUTS", " ".join(f"v({out})" for out in outputs))
+    body = body.replace("PARAMETERS", " ".join(device.vector(p) for device in devices for p in ("vds", "vdss")))
+    return body.replace("MEASURES", "\n".join(measures)), devices
+
+
+def switch_map_deck():
+    points = ["0 0.5"]
+    for k, level in enumerate(MAP_LEVELS):
+        start = START_NS + MAP_NS * k
+        points.append(f"{start}n {level} {start + MAP_NS - 1}n {level}")
+    ends = [START_NS + MAP_NS * (k + 1) - 1 for k in range(len(MAP_LEVELS))]
+    measures = ["let drop = v(g) - v(d)"]
+    measures += [f"meas tran drop_{k} find drop at={end}n" for k, end in enumerate(ends)]
+    body = BIAS + f"""
+VPH   ph  0 0
+VPHB  phb 0 {{vdd}}
+VPE   pe  0 pwl(0 0 {START_NS - 1}n 0 {START_NS - 0.8}n {{vdd}})
+VPEB  peb 0 pwl(0 {{vdd}} {START_NS - 1}n {{vdd}} {START_NS - 0.8}n 0)
+VD    d   0 pwl({" ".join(points)})
+XMEM  vdd 0 in d g g ph phb pe peb vbp vcp vrj vbn si_memory
+RIN   in  0 1meg
+ITEST 0 g {TEST_CURRENT:g}
+.option method=gear reltol=1e-4
+.tran 0.05n {ends[-1] + 1}n 0 0.1n
+.save v(d) v(g)
 .control
 run
-let conductance_n = abs(i(VT)) / 1m
-let conductance_p = abs(i(VU)) / 1m
-wrdata switch.txt conductance_n conductance_p
+{chr(10).join(measures)}
 .endc
 """
+    return body
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def gate_levels(currents, gates):
+    """Gate level and gm at 10, 20 and 30 uA from the plateaus, as {uA: (V, S)}."""
+    memory = 20.0 + numpy.asarray(currents)
+    order = numpy.argsort(memory)
+    memory, gates = memory[order], numpy.asarray(gates)[order]
+    if numpy.any(numpy.diff(gates) <= 0):
+        raise spice.SimulationError("gate level does not rise with the memory current")
+    levels = {}
+    for current in (10.0, 20.0, 30.0):
+        for step in (current - 0.5, current + 0.5):
+            if not numpy.any(numpy.isclose(memory, step)):
+                raise spice.SimulationError(f"no plateau at {step} uA")
+        low, high = numpy.interp(current - 0.5, memory, gates), numpy.interp(current + 0.5, memory, gates)
+        levels[current] = (float(numpy.interp(current, memory, gates)), 1e-6 / float(high - low))
+    return levels
+
+
+def worst_resistance(levels, resistance, low, high):
+    """Highest resistance of the map between two gate levels."""
+    if low < levels[0] or high > levels[-1]:
+        raise spice.SimulationError(f"gate levels {low:.3f} to {high:.3f} V lie outside the map")
+    inside = numpy.linspace(low, high, 21)
+    return float(numpy.max(numpy.interp(inside, levels, resistance)))
+
+
+def conductance_ratio(drain, current, sampled, gm, nearest=0.02):
+    """Largest |I(Vd) - I(sampled)| / |Vd - sampled| over the sweep, as a share of gm.
+
+    Points within nearest of the sampling level are left out, where the
+    quotient is only rounding.
+    """
+    drain, current = numpy.asarray(drain), numpy.asarray(current)
+    if len(drain) < 2 or not drain[0] <= sampled <= drain[-1]:
+        raise spice.SimulationError("drain sweep does not span the sampling level")
+    reference = numpy.interp(sampled, drain, current)
+    apart = numpy.abs(drain - sampled) >= nearest
+    if not numpy.any(apart):
+        raise spice.SimulationError("drain sweep has no point away from the sampling level")
+    slope = numpy.abs(current[apart] - reference) / numpy.abs(drain[apart] - sampled)
+    return float(numpy.max(slope)) / gm
 
 
 def load(path, columns):
-    data = numpy.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 * columns:
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] < 2 * columns or data.shape[0] < 2:
         raise spice.SimulationError(f"{path}: expected {columns} columns")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
@@ -140,75 +273,102 @@ def load(path, columns):
 def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
     with open(env["SIGNOFF_NETLIST"]) as handle:
-        parameters = spice.subcircuit_parameters(handle.read(), "si_memory")
-    wn, wp = parameters["wn"], parameters["wp"]
+        cells = netlist.subcircuits(handle.read())
+    roles = memory_devices(cells)
+    outputs = booster_outputs(cells)
 
-    # memory in its sampling phase
-    spice.run("memory", MEMORY)
-    current, (gate, gm, drop) = load(os.path.join(folder, "memory.txt"), 3)
-    memory_current = 20e-6 + current
-    vg10, vg20, vg30 = (float(numpy.interp(i, memory_current, gate)) for i in (10e-6, 20e-6, 30e-6))
-    gm10 = float(numpy.interp(10e-6, memory_current, gm))
-    headroom30 = vdd - vg30
-    margin = spice.run("margin", MARGIN, expect=("margin_j", "margin_c", "margin_m", "margin_cascode",
-                                                 "drive_n30", "drive_p30", "drive_n10", "drive_p10"))
-    input_drop = float(max(abs(numpy.interp(-10e-6, current, drop)), abs(numpy.interp(10e-6, current, drop))))
+    # sampling levels, drops and margins
+    body, devices = sampling_deck(roles, outputs, 0.0)
+    figures = spice.run("sampling", body)
+    count = len(PLATEAUS)
+    gates = [figures[f"g_{k}"] for k in range(count)]
+    drains = [figures[f"d_{k}"] for k in range(count)]
+    inputs = [figures[f"in_{k}"] for k in range(count)]
+    levels = gate_levels(PLATEAUS, gates)
+    (vg10, gm10), (vg20, gm20), (vg30, gm30) = levels[10.0], levels[20.0], levels[30.0]
+    drop = max(abs(inputs[k] - drains[k]) for k in (PLATEAUS.index(-10.0), PLATEAUS.index(10.0)))
+    sampling_margins = []
+    for k in (PLATEAUS.index(-10.0), PLATEAUS.index(10.0)):
+        sampling_margins += [(value, name, "sampling") for value, name in read_margins(figures, devices, f"p{k}")]
+    booster_levels = [figures[f"out{index}_{k}"] for index in range(len(outputs)) for k in range(count)]
 
-    # output conductance of a holding memory over the 2i/gm swing
-    body = HOLDING.replace("GATE", f"{vg20:.5f}").replace("DRAIN", f"{vg20:.5f}")
-    body = body.replace("LOW", f"{vg20 - 0.21:.5f}").replace("HIGH", f"{vg20 + 0.21:.5f}")
-    spice.run("holding", body)
-    drain, (held,) = load(os.path.join(folder, "holding.txt"), 1)
-    gm20 = float(numpy.interp(20e-6, memory_current, gm))
-    conductance = abs(float(held[-1] - held[0])) / (drain[-1] - drain[0])
-
-    # switch halves against gate level
-    spice.run("switch", SWITCH.replace("{wn}", wn).replace("{wp}", wp))
-    level, (gn, gp) = load(os.path.join(folder, "switch.txt"), 2)
-    if len(level) != len(GATE_LEVELS):
-        raise spice.SimulationError("switch sweep has the wrong length")
-    gt = gn + gp
+    # switch map against the drain level
+    map_figures = spice.run("switch", switch_map_deck())
+    resistance = numpy.array([map_figures[f"drop_{k}"] for k in range(len(MAP_LEVELS))]) / TEST_CURRENT
+    if numpy.any(resistance <= 0):
+        raise spice.SimulationError("switch map has a drop of the wrong sign")
     with open(os.path.join(folder, "switch_map.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vg_v", "r_nmos_kohm", "r_pmos_kohm", "r_gate_kohm"])
-        for row in zip(level, gn, gp, gt):
-            writer.writerow([f"{row[0]:.3f}"] + [f"{1e-3 / max(g, 1e-15):.4g}" for g in row[1:]])
+        writer.writerow(["vg_v", "r_gate_kohm"])
+        for level, value in zip(MAP_LEVELS, resistance):
+            writer.writerow([f"{level:.3f}", f"{value * 1e-3:.4g}"])
+    r_switch = worst_resistance(MAP_LEVELS, resistance, vg10, vg30)
 
-    inside = (level >= vg10 - 1e-9) & (level <= vg30 + 1e-9)
-    r_worst = 1e-3 / float(numpy.min(numpy.interp(numpy.linspace(vg10, vg30, 21), level, gt)))
-    print(f"wn_um = {units.parse(wn) * 1e6:.3f}")
-    print(f"wp_um = {units.parse(wp) * 1e6:.3f}")
+    # mirror input, which B's drain follows while B holds
+    spice.run("mirror", MIRROR)
+    pair, (mirror_level,) = load(os.path.join(folder, "mirror.txt"), 1)
+    mirror5, mirror15, mirror25 = (float(numpy.interp(i, pair, mirror_level)) for i in (-10e-6, 0.0, 10e-6))
+
+    # holding memories at the drain levels that each sees in the cell:
+    # A's drain is B's sampling node, B's drain the mirror input
+    held_devices = devices
+    pairs = {"a_low": (vg30, vg10 - drop), "a_high": (vg10, vg30 + drop),
+             "b_low": (vg30, mirror5 - drop), "b_high": (vg10, mirror25 + drop)}
+    holding_margins = []
+    for tag, (gate, drain) in pairs.items():
+        body = HOLDING_MARGINS.replace("GATE", f"{gate:.5f}").replace("DRAIN", f"{drain:.5f}")
+        body = body.replace("MEASURES", "\n".join(margin_lines(held_devices, tag)))
+        held = spice.run(f"holding_{tag}", body)
+        holding_margins += [(value, name, tag) for value, name in read_margins(held, held_devices, tag)]
+
+    ranges = {"a": (vg10 - drop, vg30 + drop), "b": (mirror5 - drop, mirror25 + drop)}
+    conductance = []
+    for memory, (low, high) in ranges.items():
+        for current_ua, (gate, gm) in levels.items():
+            low_end, high_end = min(low, gate - 0.03), max(high, gate + 0.03)
+            body = HOLDING.replace("GATE", f"{gate:.5f}").replace("DRAIN", f"{low_end:.5f}")
+            body = body.replace("LOW", f"{low_end:.5f}").replace("HIGH", f"{high_end:.5f}")
+            spice.run(f"conductance_{memory}_{current_ua:.0f}", body)
+            drain, (current,) = load(os.path.join(folder, "holding.txt"), 1)
+            inside = (drain >= low - 1e-9) & (drain <= high + 1e-9) | (numpy.abs(drain - gate) < 0.005)
+            conductance.append(conductance_ratio(drain[inside], current[inside], gate, gm))
+
+    # figures
+    stack = {device.name for device in roles["stack"]}
+    core = {device.name for device in roles["core"]}
+    every = sampling_margins + holding_margins
+
+    def worst(names, pool=every):
+        chosen = [item for item in pool if item[1] in names]
+        value, name, where = min(chosen)
+        print(f"  worst of {len(chosen)}: {name} {where} {value:.4f} V")
+        return value
+
+    booster = {item[1] for item in every} - stack - core
+    mirror_pool = [item for item in holding_margins if item[2] == "b_high"]
     print(f"vg10_v = {vg10:.4f}")
     print(f"vg20_v = {vg20:.4f}")
     print(f"vg30_v = {vg30:.4f}")
     print(f"gm10_us = {gm10 * 1e6:.2f}")
-    print(f"headroom30_v = {headroom30:.4f}")
-    print(f"r_switch_kohm = {r_worst:.3f}")
-    print(f"j_margin_v = {min(margin['margin_j'], margin['margin_c']):.4f}")
-    print(f"go_ratio_pct = {100 * conductance / gm20:.4f}")
-    print(f"input_drop_mv = {1e3 * input_drop:.2f}")
-    print(f"map_points = {int(numpy.count_nonzero(inside))}")
-    print(f"memory_cascode_margin_v = {min(margin['margin_m'], margin['margin_cascode']):.4f}")
-    for name in ("drive_n10", "drive_n30", "drive_p10", "drive_p30"):
-        print(f"switch_{name}_v = {margin[name]:.4f}")
-
-    # mirror input level and B's J stack at the mirror's 25 uA level
-    mirror = spice.run("mirror", MIRROR, expect=("margin_source", "margin_shield"))
-    pair, (mirror_level,) = load(os.path.join(folder, "mirror.txt"), 1)
-    level25 = float(numpy.interp(10e-6, pair, mirror_level))
-    body = HELD_AT_MIRROR.replace("GATE", f"{vg10:.5f}").replace("DRAIN", f"{level25:.5f}")
-    held = spice.run("held_at_mirror", body, expect=("margin_j", "margin_c"))
-    print(f"mirror_level5_v = {float(numpy.interp(-10e-6, pair, mirror_level)):.4f}")
-    print(f"mirror_level15_v = {float(numpy.interp(0.0, pair, mirror_level)):.4f}")
-    print(f"mirror_level25_v = {level25:.4f}")
-    print(f"mirror_j_margin_v = {min(held['margin_j'], held['margin_c'], mirror['margin_source'], mirror['margin_shield']):.4f}")
+    print(f"r_switch_kohm = {r_switch * 1e-3:.3f}")
+    print(f"input_drop_mv = {drop * 1e3:.2f}")
+    print(f"j_margin_v = {worst(stack):.4f}")
+    print(f"device_margin_v = {worst(core, sampling_margins):.4f}")
+    print(f"device_hold_margin_v = {worst(core, holding_margins):.4f}")
+    print(f"booster_margin_v = {worst(booster):.4f}")
+    print(f"booster_out_min_v = {min(booster_levels):.4f}")
+    print(f"booster_out_max_v = {max(booster_levels):.4f}")
+    print(f"go_ratio_pct = {100 * max(conductance):.4f}")
+    print(f"mirror_level5_v = {mirror5:.4f}")
+    print(f"mirror_level15_v = {mirror15:.4f}")
+    print(f"mirror_level25_v = {mirror25:.4f}")
+    print(f"mirror_j_margin_v = {worst(stack, mirror_pool):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, OSError, KeyError, ValueError) as error:
+    except (spice.SimulationError, netlist.NetlistError, OSError, KeyError, ValueError) as error:
         print(f"window: {error}", file=sys.stderr)
         sys.exit(1)

@@ -111,8 +111,8 @@ Cw0 da db 1.08416e-15
 
 
 def test_input_gate_of_the_schematic():
-    assert model.input_gate_devices(SCHEMATIC_CORE) == [("@n.xcore.xb.xin.nsg13_lv_nmos", "nmos", 1),
-                                                         ("@n.xcore.xb.xip.nsg13_lv_pmos", "pmos", 1)]
+    # the bootstrapped switch of B's input gate has its drain on B's side
+    assert model.input_gate_devices(SCHEMATIC_CORE) == [("@n.xcore.xb.xin.xs.nsg13_lv_nmos", "nmos", -1)]
 
 
 def test_input_gate_of_the_extracted_core():

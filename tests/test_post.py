@@ -105,3 +105,41 @@ def test_sine_short_record_fails():
 def test_sine_without_settling_fails():
     with pytest.raises(ValueError):
         post.sine_figures(numpy.zeros(131), 3)
+
+
+# ------------------------------------------------------------------------------
+# Settling residual on the hold capacitor
+# ------------------------------------------------------------------------------
+STEP = numpy.array([0, 0, 10, 10, 10, 0, 0, -10, -10, -10, 0]) * U
+
+
+def test_residual_of_each_sign():
+    held = 0.55 - 0.005 * STEP / U
+    held[2] = 0.55 - 0.05 * 0.99
+    held[7] = 0.55 + 0.05 * 1.02
+    assert post.step_residual(STEP, held, +1) == pytest.approx(-1.0)
+    assert post.step_residual(STEP, held, -1) == pytest.approx(2.0)
+
+
+def test_residual_of_a_settled_memory_is_zero():
+    held = 0.6 + 0.004 * STEP / U
+    assert post.step_residual(STEP, held, +1) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_residual_needs_three_samples_of_the_level():
+    short = numpy.array([0, 0, 10, 10, 0, 0]) * U
+    with pytest.raises(ValueError):
+        post.step_residual(short, 0.5 + 0.01 * short / U, +1)
+
+
+def test_residual_of_a_gate_that_never_moved_fails():
+    with pytest.raises(ValueError):
+        post.step_residual(STEP, numpy.full(len(STEP), 0.5), -1)
+
+
+def test_held_levels_take_the_next_fall_of_the_phase():
+    time = numpy.linspace(0, 100e-9, 10001)
+    phase = numpy.where((time % 50e-9) > 25e-9, 1.2, 0.0)
+    gate = numpy.where(time < 50e-9, 0.5, 0.6)
+    levels = post.held_levels(time, gate, phase, numpy.array([10e-9, 60e-9]), 1.2)
+    assert levels == pytest.approx([0.5, 0.6])

@@ -59,3 +59,29 @@ def test_stuck_search_fails():
         return 1e-6 if width < 1.0 else -1e-6
     with pytest.raises(spice.SimulationError):
         relation.zero_crossing(step, 0.15, 10.0)
+
+
+def test_failed_operating_point_falls_back_to_a_ramp(monkeypatch):
+    decks = []
+
+    def run(name, body, expect=()):
+        decks.append((name, body))
+        if "uic" not in body:
+            raise spice.SimulationError("operating point failed")
+        return {"level": 0.6}
+
+    monkeypatch.setattr(spice, "run", run)
+    figures = relation.started("level", relation.LEVEL, expect=("level",))
+    assert figures["level"] == 0.6
+    assert [name for name, _ in decks] == ["level", "level_ramp"]
+    assert "pwl(0 0 5n {vdd})" in decks[1][1]
+    assert "SUPPLY" not in decks[1][1] and "STOP" not in decks[1][1]
+
+
+def test_second_failure_is_raised(monkeypatch):
+    def run(name, body, expect=()):
+        raise spice.SimulationError("no convergence")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        relation.started("level", relation.LEVEL)

@@ -6,15 +6,17 @@ returns each input current sample one clock later at 20 MS/s, from a single
 1.08 to 1.32 V supply over -40 to 125 C. Two second-generation current
 memories (A and B) in cascade hold the sample, and a unity mirror copies
 B's current into the next stage, so that I_out(n) = -I_in(n-1). Each memory
-gate is switched by a CMOS transmission gate whose PMOS width follows the
-NMOS width on a line re-derived on SG13G2, so that their channel charges
-cancel on the 0.39 pF hold capacitor.
+is an NMOS device with a regulated cascode under a PMOS source J whose
+cascode is regulated by a folded booster, and its gate is switched by a
+CMOS transmission gate with a bootstrapped NMOS half, whose PMOS width
+follows the NMOS width on a line re-derived on SG13G2 so that their channel
+charges cancel on the 0.29 pF hold capacitor.
 
 ```
  iin ──▶ [ memory A ] ──p2──▶ [ memory B ] ──p1──▶ [ output mirror ] ──▶ iout ──▶ next memory (p1)
           samples p1e          samples p2e          unity, regulated
               ▲  ▲                 ▲  ▲                  ▲
- iref ──▶ [ si_bias ] ── vbp vcp to A and B, vbpm vcpm to the mirror ── J sources and cascodes
+ iref ──▶ [ si_bias ] ── vbp vcp vrj vbn to A and B, the same four lines to the mirror ── J stacks and boosters
  clk  ──▶ [ si_clockgen ] ── p1 p1e p2 p2e and complements ── to every switch
 ```
 
@@ -22,13 +24,15 @@ The cell is hand-written SPICE in `ip/`, one block a file. The blocks are
 listed in the following table, with the supply current each is sized for.
 The measured total is the power row of section 1.
 
-| Cell        | Contents                                                                | Sized supply |
-|-------------|-------------------------------------------------------------------------|--------------|
-| si_bias     | 10 uA reference, vbp replica of J at 20 uA, vcp for 0.3 V across J, and the same two lines again for the mirror alone (vbpm, vcpm) | 60 uA and iref |
-| si_memory   | NMOS memory with regulated cascode, cascoded PMOS J of 20 uA, gate and input transmission gates, 16x16 um cap_cmim | 25 uA |
-| si_core     | memories A and B, drawn in common centroid by `layout/si_core.py`       | 50 uA        |
-| si_mirror   | input gate on p1, unity NMOS mirror with regulated cascodes, 15 uA PMOS bias each side | 34 uA |
-| si_clockgen | overlapping main phases, early phases, matched drivers, from its own gate cells (`si_clockgen_*.sp`) | 6 uA |
+| Cell         | Contents                                                                | Sized supply |
+|--------------|-------------------------------------------------------------------------|--------------|
+| si_bias      | 10 uA reference, vbp replica of J at 20 uA, vcp, vrj (J's drain level for the boosters), vbn, and the same four lines again for the mirror alone | 66 uA and iref |
+| si_booster   | folded booster that holds a PMOS source's drain at vrj through its cascode gate | 7.5 uA |
+| si_bootstrap | bootstrapped NMOS switch, its capacitor charged while the switch is open | |
+| si_memory    | NMOS memory with regulated cascode, J of 20 uA under a boosted cascode, bootstrapped gate switch and input gate, 14x14 um cap_cmim | 30 uA |
+| si_core      | memories A and B; its drawn view in `layout/si_core.py` predates the regulated stack | 60 uA |
+| si_mirror    | input gate on p1, unity NMOS mirror with regulated cascodes, 15 uA PMOS sources each side on boosted cascodes | 49 uA |
+| si_clockgen  | overlapping main phases, early phases, RC delay elements and matched drivers, from its own gate cells (`si_clockgen_*.sp`) | 8 to 13 uA |
 
 The ports of `si_delay` are given in the following table.
 
@@ -42,45 +46,36 @@ The ports of `si_delay` are given in the following table.
 
 ## 1. Results
 
-The figures below come from one run of `signoff run signoff/si_delay.toml
---release` with the extracted si_core in every whole-cell bench and the
-other blocks as schematics, with junction areas and estimated wire loads.
-The 30-sample offset depends on the order in which the mismatch is drawn,
-and it has no margin by hand calculation (195 nA). The clocked noise figure
-is an estimate from `.noise`, because ngspice has no periodic noise
-analysis. The table gives the typical corner and the worst of the five
-corners. Every row missed at some corner stands in `signoff/pending` with
-its figures, and the reasons and the memory routes tried are in
-`doc/operating_window.rst`. Every row at each of the five corners, on the
-schematic and on the extracted si_core side by side, is given in the
-datasheet, `doc/datasheet.rst`.
+The figures below come from one run of `signoff run signoff/si_delay.toml`
+on the schematic of every block, with junction areas and estimated wire
+loads, after the memory moved to the regulated J stack with bootstrapped
+switches. The drawn si_core predates that change, so no whole-cell bench
+simulates it now. The clocked noise figure is an estimate from `.noise`,
+because ngspice has no periodic noise analysis. The table gives the
+typical corner and the worst of the five corners. Every row missed at
+some corner stands in `signoff/pending` with its figures, and the reasons
+and the routes tried are in `doc/operating_window.rst` and
+`doc/design_notes.rst`.
 
-| Row              | Limit             | tt, extracted | Worst corner, extracted     | Bench   |
+| Row              | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
 |------------------|-------------------|---------------|-----------------------------|---------|
-| function_tt      | at most 500 nA    | 82 nA         | (tt only)                   | pattern |
-| function         | at most 500 nA    | 82 nA         | 875 nA, ss_cold             | pattern |
-| gain_error       | within 2%         | -0.91%, -0.76% | -6.06%, ss_cold            | step    |
-| thd              | at most -45 dBc   | -64.9 dBc     | -33.6 dBc, ss_cold          | thd     |
-| thd_stretch      | at most -55 dBc   | -64.9 dBc     | (tt only)                   | thd     |
-| pedestal         | at most 200 nA    | 6.6 nA        | 45 nA, ss_cold              | zero    |
-| offset_sigma     | at most 200 nA    | 185 nA (30 samples) | (tt only)             | zero    |
-| power            | at most 300 uW    | 187.4 uW      | (tt only)                   | zero    |
-| noise            | at most 50 nA     | 55.2 nA (estimate) | (tt only)              | noise   |
-| loop_stability   | at least 45 deg   | 70.6 deg      | 51.3 deg, ss_cold           | loop    |
-| model_agreement  | at most 0.2 pp    | 0.12 pp       | (tt only)                   | model   |
+| function_tt      | at most 500 nA    | 186 nA        | (tt only)                   | pattern |
+| function         | at most 500 nA    | 186 nA        | 225 nA, ff_hot              | pattern |
+| gain_error       | within 2%         | +0.84%, +0.59% | +1.40%, ss_cold            | step    |
+| thd              | at most -45 dBc   | -39.8 dBc     | -39.8 dBc, tt               | thd     |
+| thd_stretch      | at most -55 dBc   | -39.8 dBc     | (tt only)                   | thd     |
+| pedestal         | at most 200 nA    | 102 nA        | 102 nA, tt                  | zero    |
+| offset_sigma     | at most 200 nA    | 195.3 nA (30 samples) | (tt only)           | zero    |
+| power            | at most 300 uW    | 224.3 uW      | (tt only)                   | zero    |
+| noise            | at most 50 nA     | 82.9 nA (estimate) | (tt only)              | noise   |
+| loop_stability   | at least 45 deg   | 80.1 deg      | 77.6 deg, ss_cold           | loop    |
+| model_agreement  | at most 0.2 pp    | 1.08 pp       | (tt only)                   | model   |
 
-The noise and loop benches hold si_memory and si_mirror as schematics. The
-memories A and B (si_core) are drawn by `layout/si_core.py` and also signed
-off in their own configuration, `signoff/si_core.toml`, with zero DRC
-errors, an LVS match and the extracted netlist at tt, ss_cold and ff_hot.
-The following table gives its figures, from `signoff sim` of that
-configuration's core bench on the extracted netlist at each corner.
-
-| Row                  | Limit            | tt, extracted | ss_cold, extracted | ff_hot, extracted |
-|----------------------|------------------|---------------|--------------------|-------------------|
-| core_transfer_error  | within 2%        | -0.40%        | +0.65%             | -1.10%            |
-| core_pedestal        | at most 200 nA   | 2.7 nA        | 12.5 nA            | 25.7 nA           |
-| si_core area         |                  | 48.4 x 58.6 um (2831 um2) |        |                   |
+The memories A and B (si_core) were drawn by `layout/si_core.py` for the
+first cut, and their own configuration, `signoff/si_core.toml`, still
+checks that layout. It passes DRC, and its LVS, extraction and transfer
+rows stand in the pending list until the core is drawn again with the
+regulated stack.
 
 ![si_core layout](doc/si_core_layout.png)
 
@@ -108,7 +103,7 @@ Other targets, each recording its output in `doc/runs/`:
 
 | Target                  | What it runs                                                        |
 |-------------------------|---------------------------------------------------------------------|
-| `make window`           | voltage stack and gate switch map at the five corners and two crossings |
+| `make window`           | voltage stack and gate switch map at the five corners, with the crossing rows |
 | `make relation`         | compensated switch width relation at tt                             |
 | `make relation-corners` | the relation at every corner                                        |
 | `make noise-record`     | noise estimate at tt, and on a copy without the hold capacitor      |
