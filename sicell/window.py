@@ -39,7 +39,6 @@ VPEB  peb 0 pwl(0 {vdd} START {vdd} START1 0)
 IIN   0 in pwl(LEVELS)
 RIN   in  0 1g
 XMEM  vdd 0 in d g g ph phb pe peb vbp vcp vrj vbn si_memory
-ITEST 0 g TEST
 .option method=gear reltol=1e-4
 .tran 0.05n END 0 0.1n
 .save v(in) v(d) v(g) OUTS PARAMETERS
@@ -167,7 +166,7 @@ def plateau_ends():
     return [SETTLE_NS + PLATEAU_NS * (k + 1) - 1 for k in range(len(PLATEAUS))]
 
 
-def sampling_deck(roles, outputs, test_current):
+def sampling_deck(roles, outputs):
     points = [f"0 {PLATEAUS[0]}u"]
     for k, level in enumerate(PLATEAUS):
         start = SETTLE_NS + PLATEAU_NS * k
@@ -182,7 +181,7 @@ def sampling_deck(roles, outputs, test_current):
             measures.append(f"meas tran out{index}_{k} find v({out}) at={end}n")
     for k in (PLATEAUS.index(-10.0), PLATEAUS.index(10.0)):
         measures += margin_lines(devices, f"p{k}", at=f"{ends[k]}n")
-    body = SAMPLING.replace("LEVELS", " ".join(points)).replace("TEST", f"{test_current:g}")
+    body = SAMPLING.replace("LEVELS", " ".join(points))
     body = body.replace("START1", f"{START_NS - 1 + 0.2}n").replace("START", f"{START_NS - 1}n")
     body = body.replace("END", f"{ends[-1] + 1}n")
     body = body.replace("OUTS", " ".join(f"v({out})" for out in outputs))
@@ -279,14 +278,14 @@ def main():
     outputs = booster_outputs(cells)
 
     # sampling levels, drops and margins
-    body, devices = sampling_deck(roles, outputs, 0.0)
+    body, devices = sampling_deck(roles, outputs)
     figures = spice.run("sampling", body)
     count = len(PLATEAUS)
     gates = [figures[f"g_{k}"] for k in range(count)]
     drains = [figures[f"d_{k}"] for k in range(count)]
     inputs = [figures[f"in_{k}"] for k in range(count)]
     levels = gate_levels(PLATEAUS, gates)
-    (vg10, gm10), (vg20, gm20), (vg30, gm30) = levels[10.0], levels[20.0], levels[30.0]
+    (vg10, gm10), (vg20, _), (vg30, _) = levels[10.0], levels[20.0], levels[30.0]
     drop = max(abs(inputs[k] - drains[k]) for k in (PLATEAUS.index(-10.0), PLATEAUS.index(10.0)))
     sampling_margins = []
     for k in (PLATEAUS.index(-10.0), PLATEAUS.index(10.0)):
@@ -312,15 +311,14 @@ def main():
 
     # holding memories at the drain levels that each sees in the cell:
     # A's drain is B's sampling node, B's drain the mirror input
-    held_devices = devices
     pairs = {"a_low": (vg30, vg10 - drop), "a_high": (vg10, vg30 + drop),
              "b_low": (vg30, mirror5 - drop), "b_high": (vg10, mirror25 + drop)}
     holding_margins = []
     for tag, (gate, drain) in pairs.items():
         body = HOLDING_MARGINS.replace("GATE", f"{gate:.5f}").replace("DRAIN", f"{drain:.5f}")
-        body = body.replace("MEASURES", "\n".join(margin_lines(held_devices, tag)))
+        body = body.replace("MEASURES", "\n".join(margin_lines(devices, tag)))
         held = spice.run(f"holding_{tag}", body)
-        holding_margins += [(value, name, tag) for value, name in read_margins(held, held_devices, tag)]
+        holding_margins += [(value, name, tag) for value, name in read_margins(held, devices, tag)]
 
     ranges = {"a": (vg10 - drop, vg30 + drop), "b": (mirror5 - drop, mirror25 + drop)}
     conductance = []
