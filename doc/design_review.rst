@@ -357,7 +357,9 @@ fix is decided but the circuit does not carry it yet.
      - serious
      - J's cascode regulated by a folded booster, and a bootstrapped NMOS
        half in the gate switch.
-     - Own rows window_switch, window_saturation and their crossing rows.
+     - Own rows window_switch (met at every corner and crossing) and
+       window_saturation (open at ss_cold, 32 mV, and at the hot 1.08 V
+       crossings).
    * - R31
      - The noise bench leaves out the holding stages (A holding into B,
        B holding through the mirror into the load).
@@ -404,7 +406,8 @@ fix is decided but the circuit does not carry it yet.
      - The conductance row judges the NMOS side, and the device rows
        require saturation in every state.
      - Own rows window_device_saturation and window_conductance at every
-       corner and crossing.
+       corner and crossing, both open at ff_hot, fs_hot and the hot 1.08 V
+       crossings.
    * - R37
      - Settling was judged on a lone memory. In the cell B samples with
        A's drain and both input gates on its node.
@@ -412,19 +415,22 @@ fix is decided but the circuit does not carry it yet.
      - Small bootstrapped input gates, a narrow J cascode on the drain and
        a 0.29 pF hold capacitor, judged in the cell.
      - Own rows settling, settling_ss_hot_low and settling_ff_hot_low
-       (step bench, residual on B's hold capacitor, A's included).
+       (step bench, residual on B's hold capacitor, A's included), open at
+       ff_hot (0.67%) and at both crossings.
    * - R38
      - A PMOS-input or mirror-loaded booster cannot serve J's cascode, and
        at ss, 125 C, 1.08 V J and its cascode have 69 mV for two margins.
      - serious
      - A folded booster with an NMOS input, whose device margins are rows.
-     - Own rows window_booster_saturation at every corner and crossing,
-       and window_saturation_ss_hot_low.
+     - Own rows window_booster_saturation at every corner and crossing
+       (open at ss, 125 C, 1.08 V) and window_saturation_ss_hot_low
+       (open).
    * - R39
      - The conductance test swept the drain beyond J's drain.
      - moderate
      - Each memory is swept over the drain levels it sees in the cell.
-     - Own rows window_conductance at every corner and crossing.
+     - Own rows window_conductance at every corner and crossing (open at
+       the hot corners, section 1 of the operating window record).
    * - R40
      - The route raises the noise, since J's gm is about 1.6 times the
        device's.
