@@ -345,7 +345,9 @@ switch gate settled at 1.17 V at tt instead of about 1.8 V, so the switch
 was barely on in every operating point, DC sweep, AC and noise run. The
 AC loop bench then read 55.6 degrees at 48 MHz, against 82.2 degrees at
 69 MHz for the same loop taken in a transient (``signoff sim
-signoff/si_delay.toml loop --corner tt``, schematic). The fix is to start
+signoff/si_delay.toml loop --corner tt``, schematic, before the switch
+widths and the clock generator were settled; the cell as it stands reads
+80.1 degrees at tt in ``signoff run``). The fix is to start
 each such block run from zero with the phases low, so that the bootstraps
 charge, and then to raise them: the window and model benches step their
 inputs through plateaus in a transient, and the loop bench injects one
