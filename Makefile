@@ -32,7 +32,7 @@ $(VENV)/.done: requirements.txt
 # ------------------------------------------------------------------------------
 run: setup
 	@status=0; \
-	for bench in pattern step zero thd noise loop; do \
+	for bench in pattern step zero thd noise loop cascode; do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || status=1; \
 	done; \
 	exit $$status

@@ -486,15 +486,70 @@ by a mirror with its input held by an amplifier, which was not stable
 agreement was 1.87 pp with the PMOS half at 0.15 um and the first clock
 generator, 1.59 pp with the PMOS half held off, 0.92 pp at 0.15 um with
 the present clock generator and 1.08 pp at 0.39 um (``signoff sim
-signoff/si_delay.toml model --corner tt`` on copies of the project). The
-model's block runs, fitted on A and B in si_core and on the mirror alone,
-predict a second-order term of the opposite sign to the cell's, and the
-cause was not found.
+signoff/si_delay.toml model --corner tt`` on copies of the project). While the
+cascode loop rang, the model's block runs, fitted on A and B in si_core
+and on the mirror alone, predicted a second-order term of the opposite
+sign to the cell's. With the loop compensated the agreement is 0.33 pp
+(note 25).
 
-THD at tt went from -64.9 dBc in the first cut to -39.8 dBc, with the
-second and fourth harmonics at 0.73% and 0.59% of the fundamental, while
-the step bench's two signs differ by only 0.25 pp at tt. A memory that
-holds with its drain at the mirror's 5 uA level keeps its cascode in its
-linear region, and J moves with the phase (note 23), and either could
-depend on the level in a way that a single step does not show, but
-neither was checked.
+THD at tt went from -64.9 dBc in the first cut to -39.8 dBc on the
+regulated stack, with the second and fourth harmonics at 0.73% and 0.59%
+of the fundamental. The ring of the regulated cascode loop was the cause
+(note 25).
+
+25. Regulated cascode loop rang
+===============================
+
+With the memory on the regulated stack the step bench gave +5.86% at tt,
+-40 C, 1.32 V, -16.1% and +7.9% at ff, -40 C, 1.32 V, and +6.8% at ff,
+-40 C, 1.08 V, and the cell had no gain or pedestal row at those
+crossings. The loop of XA and XC in each memory had no compensation. Its
+poles at r and at x lay within a factor of two under about 30 dB of loop
+gain, and the cascode bench, which breaks the loop at the gate of XC,
+gave 8.9 to 41.6 degrees at tt and 0.9 to 33.2 degrees at ff, -40 C,
+1.32 V over its eight cases (A and B, sampling and holding, +10 and
+-10 uA). The loop rang near 300 MHz after every switch edge, so each
+sample was stored on a random phase of the ring. The loop bench breaks
+only the sampling loop, at 10 to 200 MHz, and never saw it.
+
+A cap_cmim from r to ground makes r the dominant pole. The sizes tried are
+given in the following table, from ``signoff sim`` on copies of the
+project (cascode and step benches, schematic). The margins of the bare
+loop and of the 6 x 6 and 7 x 7 um trials were taken with earlier tone
+sets of the same bench (12.5 and 6.25 MHz spacing). The settling columns
+are the step bench's residual at ss and ff, 125 C, 1.08 V, where B's J
+stack has no room.
+
+==============  ==================  =======================  ==================
+Capacitor       Worst margin, ff,   Step at ff, -40 C,       Settling at 125 C,
+                -40 C, 1.32 V       1.32 V                   1.08 V, ss and ff
+==============  ==================  =======================  ==================
+none            0.9 deg             -16.1%, +7.9%            2.55%, 1.08%
+5 x 5 um                                                     2.46%, 1.17%
+6 x 6 um        53.4 deg            +0.12%, +0.13%           2.40%, 1.14%
+7 x 7 um        60.8 deg            +0.12%, +0.13%           2.47%, 1.09%
+7.5 x 7.5 um    60.4 deg            +0.12%, +0.13%           2.54%, 1.07%
+8 x 8 um                                                     2.60%, 1.05%
+==============  ==================  =======================  ==================
+
+The cell uses 7.5 x 7.5 um (86 fF), the size at which neither of those
+residuals grew. The cascode bench then gives 54.8 to 84.7 degrees over
+the five corners and 60.4 degrees at ff, -40 C, 1.32 V, and the ring was
+also the cause of the THD of note 24: the thd bench reads -68.3 dBc at tt
+and -51.1 dBc at worst (fs_hot), the model agreement 0.33 pp, and the
+pedestal 28.3 nA at tt (``signoff run``, schematic). Capacitance that
+extraction adds at x will take some of the margin.
+
+Two rows lost figures that only the ring had given them. The settling
+residual at fs_hot was -0.09% and +0.30% with the ring, the positive sign
+an overshoot, and is 0.73% and 0.54% without it, against 0.6%, as
+a faster loop gave too (XA at 3/1.5 um with 5 x 5 um: 0.73%). The hold
+capacitor fault now gives +2.38% and +0.89% at tt in the step bench, and
+the model bench on that copy reads +1.40% and +0.97%, so the fault no
+longer fails the model's row. Both stand in ``signoff/pending``.
+
+In p2 at +10 uA, while B samples from the holding A, B's r node wanders
+by about 1 mV rms, the same with a quarter of the injection, so that case reads
+less smoothly than the others, and the bench injects 1 mV and 20 nA a tone
+to keep it clear. The source of the
+wander was not found.

@@ -439,6 +439,12 @@ fix is decided but the circuit does not carry it yet.
        first.
      - The noise row in the pending list, and the attempts in the design
        notes.
+   * - R41
+     - The regulated cascode loop rang near 300 MHz (1 to 42 degrees),
+       up to +6.8% gain error at -40 C.
+     - serious
+     - 86 fF on r (design notes, note 25).
+     - Own rows cascode_stability, gain and pedestal at the crossings.
 
 2. Checked and found sound
 ==========================

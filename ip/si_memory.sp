@@ -19,6 +19,9 @@ XC    d   r    x    vss  sg13_lv_nmos w=16u  l=0.3u  ng=2 as=5.44p  ad=3.04p  ps
 XA    r   x    vss  vss  sg13_lv_nmos w=6u   l=3u         as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 * 16/1 um: 2.5 uA at J's current density
 XL    r   vbp  vdd  vdd  sg13_lv_pmos w=16u  l=1u    ng=2 as=5.44p  ad=3.04p  ps=33.36u pd=16.76u
+* 86 fF makes r the dominant pole of the regulated cascode loop. Without
+* it the loop rings near 300 MHz after every switch edge.
+XCR   r   vss  cap_cmim w=7.5u l=7.5u
 
 * ------------------------------------------------------------------------------
 * Bias source J and regulated cascode

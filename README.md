@@ -29,7 +29,7 @@ The measured total is the power row of section 1.
 | si_bias      | 10 uA reference, vbp replica of J at 20 uA, vcp, vrj (J's drain level for the boosters), vbn, and the same four lines again for the mirror alone | 66 uA and iref |
 | si_booster   | folded booster that holds a PMOS source's drain at vrj through its cascode gate | 7.5 uA |
 | si_bootstrap | bootstrapped NMOS switch, its capacitor charged while the switch is open | |
-| si_memory    | NMOS memory with regulated cascode, J of 20 uA under a boosted cascode, bootstrapped gate switch and input gate, 14x14 um cap_cmim | 30 uA |
+| si_memory    | NMOS memory with a compensated regulated cascode, J of 20 uA under a boosted cascode, bootstrapped gate switch and input gate, 14x14 um cap_cmim | 30 uA |
 | si_core      | memories A and B; its drawn view in `layout/si_core.py` predates the regulated stack | 60 uA |
 | si_mirror    | input gate on p1, unity NMOS mirror with regulated cascodes, 15 uA PMOS sources each side on boosted cascodes | 49 uA |
 | si_clockgen  | overlapping main phases, early phases, RC delay elements and matched drivers, from its own gate cells (`si_clockgen_*.sp`) | 8 to 13 uA |
@@ -48,28 +48,49 @@ The ports of `si_delay` are given in the following table.
 
 The figures below come from one run of `signoff run signoff/si_delay.toml`
 on the schematic of every block, with junction areas and estimated wire
-loads, after the memory moved to the regulated J stack with bootstrapped
-switches. The drawn si_core predates that change, so no whole-cell bench
-simulates it now. The clocked noise figure is an estimate from `.noise`,
-because ngspice has no periodic noise analysis. The table gives the
-typical corner and the worst of the five corners. Every row missed at
-some corner stands in `signoff/pending` with its figures, and the reasons
-and the routes tried are in `doc/operating_window.rst` and
+loads. The drawn si_core predates the regulated stack, so no whole-cell
+bench simulates it now. The clocked noise figure is an estimate from
+`.noise`, because ngspice has no periodic noise analysis. The table gives
+the typical corner and the worst of the five locked corners only. Gain
+error and pedestal also bind at the crossings of the supply and
+temperature ranges, which the second table gives. Every row missed at
+some corner or crossing stands in `signoff/pending` with its figures, and
+the reasons and the routes tried are in `doc/operating_window.rst` and
 `doc/design_notes.rst`.
 
-| Row              | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
-|------------------|-------------------|---------------|-----------------------------|---------|
-| function_tt      | at most 500 nA    | 186 nA        | (tt only)                   | pattern |
-| function         | at most 500 nA    | 186 nA        | 225 nA, ff_hot              | pattern |
-| gain_error       | within 2%         | +0.84%, +0.59% | +1.40%, ss_cold            | step    |
-| thd              | at most -45 dBc   | -39.8 dBc     | -39.8 dBc, tt               | thd     |
-| thd_stretch      | at most -55 dBc   | -39.8 dBc     | (tt only)                   | thd     |
-| pedestal         | at most 200 nA    | 102 nA        | 102 nA, tt                  | zero    |
-| offset_sigma     | at most 200 nA    | 195.3 nA (30 samples) | (tt only)           | zero    |
-| power            | at most 300 uW    | 224.3 uW      | (tt only)                   | zero    |
-| noise            | at most 50 nA     | 82.9 nA (estimate) | (tt only)              | noise   |
-| loop_stability   | at least 45 deg   | 80.1 deg      | 77.6 deg, ss_cold           | loop    |
-| model_agreement  | at most 0.2 pp    | 1.08 pp       | (tt only)                   | model   |
+| Row               | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
+|-------------------|-------------------|---------------|-----------------------------|---------|
+| function_tt       | at most 500 nA    | 64.4 nA       | (tt only)                   | pattern |
+| function          | at most 500 nA    | 64.4 nA       | 222.9 nA, ff_hot            | pattern |
+| gain_error        | within 2%         | +0.43%, +0.33% | -1.60%, ff_hot             | step    |
+| thd               | at most -45 dBc   | -68.3 dBc     | -51.1 dBc, fs_hot           | thd     |
+| thd_stretch       | at most -55 dBc   | -68.3 dBc     | (tt only)                   | thd     |
+| pedestal          | at most 200 nA    | 28.3 nA       | 70.1 nA, ss_cold            | zero    |
+| offset_sigma      | at most 200 nA    | 194.7 nA (30 samples) | (tt only)           | zero    |
+| power             | at most 300 uW    | 224.3 uW      | (tt only)                   | zero    |
+| noise             | at most 50 nA     | 78.2 nA (estimate) | (tt only)              | noise   |
+| loop_stability, sampling loop | at least 45 deg | 77.5 deg | 75.3 deg, ss_cold       | loop    |
+| cascode_stability, regulated cascode loop | at least 45 deg | 65.2 deg | 54.8 deg, ff_hot | cascode |
+| model_agreement   | at most 0.2 pp    | 0.33 pp       | (tt only)                   | model   |
+
+The gain error and pedestal at the crossings are given in the following
+table, each on the corner's own process and passives. The gain error fails
+at 125 C and 1.08 V on all three corners, because B's J stack has no room
+there while B's drain sits at the mirror's input level for 25 uA.
+
+| Crossing          | Row         | tt                | ss_cold corner    | ff_hot corner     |
+|-------------------|-------------|-------------------|-------------------|-------------------|
+| -40 C, 1.08 V     | gain_error  | +0.41%, +0.38%    | (the ss_cold corner) | +0.28%, +0.27% |
+| -40 C, 1.32 V     | gain_error  | +0.20%, +0.21%    | +0.33%, +0.30%    | +0.12%, +0.13%    |
+| 125 C, 1.08 V     | gain_error  | -2.99%, -1.02%, fails | -5.25%, +0.02%, fails | -2.67%, -1.93%, fails |
+| 125 C, 1.32 V     | gain_error  | +0.36%, -0.85%    | +0.92%, -0.30%    | (the ff_hot corner) |
+| -40 C, 1.08 V     | pedestal    | 39.7 nA           | (the ss_cold corner) | 23.6 nA        |
+| -40 C, 1.32 V     | pedestal    | 10.6 nA           | 25.2 nA           | 1.2 nA            |
+| 125 C, 1.08 V     | pedestal    | 9.1 nA            | 25.6 nA           | 6.3 nA            |
+| 125 C, 1.32 V     | pedestal    | 11.4 nA           | 2.2 nA            | (the ff_hot corner) |
+
+The cascode_stability row also runs at ff, -40 C, 1.32 V, where the
+cascode amplifier's gm is highest, and reads 60.4 deg there.
 
 The memories A and B (si_core) were drawn by `layout/si_core.py` for the
 first cut, and their own configuration, `signoff/si_core.toml`, still
