@@ -177,7 +177,8 @@ def window_phasors(time, value, end):
     """Phasor of every tone over the window that ends at end.
 
     One least-squares fit takes an offset, a parabola and both memories' tones
-    together, so that the drift of a held gate leaks into no tone.
+    together, so that a drift of the levels up to a parabola stays out of the
+    tones.
     """
     start = end - WINDOW_NS * 1e-9
     inside = (time >= start - 1e-15) & (time < end - 1e-15)
@@ -188,11 +189,11 @@ def window_phasors(time, value, end):
     every = numpy.concatenate([frequencies[memory] for memory in MEMORIES])
     span = offset / (WINDOW_NS * 1e-9)
     basis = [numpy.ones_like(offset), span, span * span]
-    first = len(basis)
+    drift_terms = len(basis)
     for f in every:
         basis += [numpy.cos(2 * math.pi * f * offset), numpy.sin(2 * math.pi * f * offset)]
     solution, *_ = numpy.linalg.lstsq(numpy.array(basis).T, value[inside], rcond=None)
-    phasors = solution[first::2] - 1j * solution[first + 1::2]
+    phasors = solution[drift_terms::2] - 1j * solution[drift_terms + 1::2]
     result, first = {}, 0
     for memory in MEMORIES:
         count = len(frequencies[memory])
