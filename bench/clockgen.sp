@@ -23,8 +23,8 @@ xdut vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb si_clockgen
 * Gate charge over a full swing, as an equal capacitance. The load memory of
 * the whole-cell benches has its own clock generator and is left out, and the
 * wires are estimated inside si_clockgen.
-cp1   p1   0 3f    $ A input gate 0.5 fF, mirror NMOS 1/0.3 um 2.2 fF
-cp1b  p1b  0 5f    $ A input gate 1.4 fF, mirror PMOS 2/0.3 um 3.6 fF
+cp1   p1   0 3.8f  $ A input gate 0.5 fF, mirror NMOS 1.5/0.3 um 3.3 fF
+cp1b  p1b  0 6.8f  $ A input gate 1.4 fF, mirror PMOS 3/0.3 um 5.4 fF
 cp2   p2   0 0.5f  $ B input gate
 cp2b  p2b  0 1.4f  $ B input gate
 cp1e  p1e  0 0.5f  $ A gate switch

@@ -489,8 +489,8 @@ the present clock generator and 1.08 pp at 0.39 um (``signoff sim
 signoff/si_delay.toml model --corner tt`` on copies of the project). While the
 cascode loop rang, the model's block runs, fitted on A and B in si_core
 and on the mirror alone, predicted a second-order term of the opposite
-sign to the cell's. With the loop compensated the agreement is 0.33 pp
-(note 25).
+sign to the cell's. With the loop compensated the agreement was 0.33 pp
+(note 25), and with the mirror of note 26 it is 0.16 pp, inside the row.
 
 THD at tt went from -64.9 dBc in the first cut to -39.8 dBc on the
 regulated stack, with the second and fourth harmonics at 0.73% and 0.59%
@@ -553,3 +553,84 @@ by about 1 mV rms, the same with a quarter of the injection, so that case reads
 less smoothly than the others, and the bench injects 1 mV and 20 nA a tone
 to keep it clear. The source of the
 wander was not found.
+
+26. Mirror input too high for B's J stack when hot at 1.08 V
+============================================================
+
+The gain and pedestal rows at the crossings (note 25) showed the gain
+error failing at 125 C, 1.08 V on all three corners: -2.99% and -1.02% at
+tt, -5.25% and +0.02% at ss, -2.67% and -1.93% at ff, the first figure of
+each the +10 uA step (``signoff run``, schematic). While B holds 30 uA
+above its bias it sends 10 uA into the mirror, whose input then carries
+25 uA, and B's drain sits at that level plus the input gate's drop. The
+step deck as ``signoff sim`` writes it, run again with probes on the
+mirror, put B's drain at 0.839 V at ss, 125 C, 1.08 V, against 0.887 V on
+J's drain, so J's cascode was linear. Two causes raised the level. The
+1.2/3 um amplifiers held both pair drains at 0.27 to 0.35 V at 25 uA,
+where the 2.5/3 um pair is still short of saturation when hot, so the
+diode node rose to 0.76 to 0.78 V. In DC sweeps of the pair device alone,
+raising its drain to 0.45 V lowers its gate voltage at 25 uA by 95 mV at
+ff (from 0.27 V) and by 30 mV at ss (from 0.35 V), 125 C. The 1/0.3 and
+2/0.3 um input gate dropped 42 to 55 mV more.
+
+The 10 uA crosses the input gate either way, into the mirror at 25 uA and
+out of it at 5 uA, so a wider gate moves B's drain toward the diode node
+at both ends. The pair's drain level changes only the upper end, as long
+as the input cascode still reaches it at 5 uA. The attempts are given in
+the following table, the first two from ``signoff sim`` on copies of the
+project, the others from the step deck above run on copies of the mirror.
+Each cell gives the +10 uA and the -10 uA step at 125 C, 1.08 V.
+
+==========================================  ===============  ===============  ===============
+Mirror                                      tt               ss               ff
+==========================================  ===============  ===============  ===============
+as it was: 1.2/3 um amps, 1/0.3 um gate     -2.99%, -1.02%   -5.25%, +0.02%   -2.67%, -1.93%
+1. 3.5/3 um pair, 2/0.3 um gate             +0.86%, -1.81%   +1.53%, -0.83%   +0.18%, -2.60%
+2. 4.5/3 um pair, 3/0.3 um gate             not run          input 0.630 V    not run
+                                                             at 25 uA
+3a. 0.6/3 um amps, 2/0.3 um gate            -0.23%, -2.10%   -0.15%, -1.45%   -1.59%, -2.54%
+3b. 0.8/3 um amps, 3/0.3 um gate            not run          -0.34%, -0.69%   -1.27%, -2.23%
+3c. 0.8/3 um amps, 2/0.3 um gate            -0.10%, -1.31%   -0.70%, -0.44%   -1.04%, -2.00%
+3d. 1.0/3 um amps, 2/0.3 um gate            -0.68%, -1.14%   -1.66%, -0.15%   -1.38%, -1.96%
+3e. 0.8/3 um amps, 1.5/0.3 um gate (kept)   -0.19%, -1.22%   -1.26%, -0.34%   -0.95%, -1.91%
+==========================================  ===============  ===============  ===============
+
+Every mirror keeps the 2.5/3 um pair and 1.2/3 um amplifiers unless its
+row says otherwise. The gate widths are those of the NMOS half; the PMOS
+half is twice as wide in each. A wider pair (1 and 2) lowers both ends of the mirror input. The
+negative step then fails at ff, and the mirror's time constant at 5 uA
+reads 2.91 ns at tt with the 3.5 um pair and 3.14 ns with the 4.5 um pair,
+against 3 ns. Narrower amplifiers raise the pair drains: at 0.6 um they
+rise above the input cascode's reach at 5 uA, the two sides' drains part
+by 40 mV at ss, 125 C, 1.08 V, and the negative step fails at tt and ff.
+The 3 um gate lowered the +10 uA level at ss but read worse than the 2 um
+gate at ff on both steps.
+
+The cell keeps the 2.5/3 um pair, with 0.8/3 um amplifiers and a 1.5/0.3
+and 3/0.3 um input gate. The pair drains sit at 0.31 to 0.41 V at 125 C,
+1.08 V, and B's drain at 25 uA at 0.75 to 0.81 V. ``signoff run`` on the
+schematic then meets every gain and pedestal row at every corner and
+crossing: -1.26% and -0.34% at ss, 125 C, 1.08 V, -0.95% and -1.91% at
+ff there, -1.22% at worst on tt. Other rows moved with it. The model
+agreement reads 0.16 pp (0.33 pp before) and leaves the pending list, and
+so do the holding conductance (0.060%) and the booster margins (+88 mV)
+at ss, 125 C, 1.08 V. Settling at ff_hot is met (0.59%), at fs_hot it
+reads 0.62%, and at the two hot 1.08 V crossings 1.44% and 0.78% (2.54%
+and 1.07% before). J's stack with B at the mirror's 25 uA level still
+misses its two 50 mV margins there (-199 and -63 mV, -386 and -128 mV
+before). The mirror's time constant at 5 uA reads 2.80 ns at tt and
+4.11 ns at ff_hot (2.73 and 4.57 ns before), THD -65.9 dBc at tt and
+-50.6 dBc at worst (fs_hot), the offset 195.8 nA over 30 samples, and the
+clock bench, with the heavier p1 and p1b loads, still meets its rows (the
+least overlap 0.345 ns at fs_hot, ``signoff sim`` clockgen at the five
+corners). The hold capacitor fault now reads +1.19% and +1.11% in the
+model and +2.40% and +0.63% in the cell, so the model's fault stays
+uncaught.
+
+The negative step at ff, 125 C reads near -1.9% with every mirror tried,
+and at 1.32 V too (-1.60% before, -1.62% after). In the first p1 after
+the step, with the first mirror and with 3c alike, the mirror output
+is still rising by 0.035 uA/ns when the load samples, while the mirror's
+input node, with B's drain on it, is still falling toward its 5 uA level.
+That points at the mirror's time constant at 5 uA when hot, which the
+mirror_settling row misses at ff_hot and fs_hot.

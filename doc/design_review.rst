@@ -407,7 +407,7 @@ fix is decided but the circuit does not carry it yet.
        require saturation in every state.
      - Own rows window_device_saturation and window_conductance at every
        corner and crossing, both open at ff_hot, fs_hot and the hot 1.08 V
-       crossings.
+       crossings, except the conductance at ss, 125 C, 1.08 V.
    * - R37
      - Settling was judged on a lone memory. In the cell B samples with
        A's drain and both input gates on its node.
@@ -416,15 +416,14 @@ fix is decided but the circuit does not carry it yet.
        a 0.29 pF hold capacitor, judged in the cell.
      - Own rows settling, settling_ss_hot_low and settling_ff_hot_low
        (step bench, residual on B's hold capacitor, A's included), open at
-       ff_hot (0.67%) and at both crossings.
+       fs_hot (0.62%) and at both crossings.
    * - R38
      - A PMOS-input or mirror-loaded booster cannot serve J's cascode, and
        at ss, 125 C, 1.08 V J and its cascode have 69 mV for two margins.
      - serious
      - A folded booster with an NMOS input, whose device margins are rows.
      - Own rows window_booster_saturation at every corner and crossing
-       (open at ss, 125 C, 1.08 V) and window_saturation_ss_hot_low
-       (open).
+       (met) and window_saturation_ss_hot_low (open).
    * - R39
      - The conductance test swept the drain beyond J's drain.
      - moderate
@@ -445,6 +444,13 @@ fix is decided but the circuit does not carry it yet.
      - serious
      - 86 fF on r (design notes, note 25).
      - Own rows cascode_stability, gain and pedestal at the crossings.
+   * - R42
+     - The mirror input at 25 uA left B's J stack no room at 125 C,
+       1.08 V (gain error to -5.3%).
+     - serious
+     - Pair drains held higher, 1.5/0.3 um input gate (design notes,
+       note 26).
+     - Gain rows at the crossings.
 
 2. Checked and found sound
 ==========================

@@ -52,15 +52,15 @@ of gm at the held current, against 0.065%.
 =================  =======  =======  ========  ===========  ===========  ============  ===========
 Corner             J stack  M and C  Boosters  Conductance  Mirror 5 uA  Mirror 25 uA  J at mirror
 =================  =======  =======  ========  ===========  ===========  ============  ===========
-tt                 +62 mV   +39 mV   +83 mV    0.021%       0.388 V      0.699 V       +62 mV
-ss_cold            +32 mV   +129 mV  +72 mV    0.016%       0.404 V      0.741 V       +46 mV
-ff_hot             +50 mV   -88 mV   +36 mV    0.092%       0.343 V      0.791 V       +50 mV
-sf_cold            +58 mV   +107 mV  +71 mV    0.015%       0.398 V      0.701 V       +58 mV
-fs_hot             +65 mV   -68 mV   +69 mV    0.072%       0.359 V      0.800 V       +65 mV
-fs, -40 C, 1.08 V  +60 mV   +67 mV   +75 mV    0.015%       0.373 V      0.672 V       +60 mV
-ss, 125 C, 1.08 V  -386 mV  -3 mV    -134 mV   0.285%       0.384 V      0.848 V       -386 mV
-ff, 125 C, 1.08 V  -128 mV  -89 mV   +30 mV    0.102%       0.330 V      0.803 V       -128 mV
-ff, -40 C, 1.32 V  +61 mV   +49 mV   +79 mV    0.012%       0.370 V      0.588 V       +61 mV
+tt                 +62 mV   +39 mV   +83 mV    0.020%       0.395 V      0.679 V       +62 mV
+ss_cold            +32 mV   +129 mV  +72 mV    0.014%       0.421 V      0.717 V       +59 mV
+ff_hot             +50 mV   -88 mV   +36 mV    0.092%       0.348 V      0.739 V       +50 mV
+sf_cold            +58 mV   +107 mV  +71 mV    0.014%       0.411 V      0.680 V       +58 mV
+fs_hot             +65 mV   -68 mV   +69 mV    0.071%       0.365 V      0.752 V       +65 mV
+fs, -40 C, 1.08 V  +60 mV   +67 mV   +75 mV    0.015%       0.380 V      0.641 V       +60 mV
+ss, 125 C, 1.08 V  -199 mV  -3 mV    +88 mV    0.060%       0.399 V      0.813 V       -199 mV
+ff, 125 C, 1.08 V  -63 mV   -89 mV   +30 mV    0.099%       0.337 V      0.749 V       -63 mV
+ff, -40 C, 1.32 V  +61 mV   +49 mV   +79 mV    0.014%       0.374 V      0.580 V       +61 mV
 =================  =======  =======  ========  ===========  ===========  ============  ===========
 
 At the five locked corners the switch, gm, input drop and booster rows are
@@ -68,14 +68,14 @@ met. Four margins are short. J's stack has 32 mV at ss_cold, where the
 memory samples 30 uA at 0.754 V. The memory device runs 68 to 88 mV short
 of saturation while it samples 30 uA at the hot corners, because its
 cascode's booster holds the device's drain below the mirror input at
-5 uA (section 2.9), and the conductance reaches 0.072 to 0.092% there.
-At the two hot 1.08 V crossings the mirror input at 25 uA (0.80 to
-0.85 V) leaves no room for J's stack, which has 69 mV for two margins at
-ss, 125 C, 1.08 V (design review R38). Every one of these rows stands in
-the pending list. The route study's figures for the same quantities, with
-ideal boosters and an ideal bootstrap, are given in SI Delay Cell
-Architecture, section 4.1, and the cell's gate levels lie within 30 mV of
-them.
+5 uA (section 2.9), and the conductance reaches 0.071 to 0.092% there.
+At the two hot 1.08 V crossings the mirror input at 25 uA (0.75 and
+0.81 V) still leaves J's stack short of its two 50 mV margins, though the
+gain rows are met there (design notes, note 26). Every one of these rows
+stands in the pending list. The route study's figures for the same
+quantities, with ideal boosters and an ideal bootstrap, are given in SI
+Delay Cell Architecture, section 4.1, and the cell's gate levels lie
+within 30 mV of them.
 
 2. Route for the memory
 =======================

@@ -7,10 +7,15 @@
 * ------------------------------------------------------------------------------
 * Input gate
 * ------------------------------------------------------------------------------
-* 1/0.3 um: 0.3 um has a lower threshold than 0.13 um
-xgate_n       in        p1       diode     vss  sg13_lv_nmos w=1u   l=0.3u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* 2/0.3 um: carries the gate above 0.55 V, where the NMOS half weakens
-xgate_p       in        p1b      diode     vdd  sg13_lv_pmos w=2u   l=0.3u as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+* 10 uA crosses the gate either way, into the mirror at 25 uA and out of it
+* at 5 uA, so its drop widens B's drain range at both ends. At 1.5 um the
+* drop at 25 uA is 30 to 40 mV at 125 C, 1.08 V. A 3 um gate drops less,
+* but the cell's negative step at ff, 125 C, 1.08 V then reads -2.2%,
+* against -1.9% at 1.5 um.
+* 1.5/0.3 um: 0.3 um has a lower threshold than 0.13 um
+xgate_n       in        p1       diode     vss  sg13_lv_nmos w=1.5u l=0.3u as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+* 3/0.3 um: carries the gate above 0.55 V, where the NMOS half weakens
+xgate_p       in        p1b      diode     vdd  sg13_lv_pmos w=3u   l=0.3u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
 * ------------------------------------------------------------------------------
 * Bias sources, three J units on each side
@@ -53,10 +58,11 @@ xpair_out     drain_out diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.
 * Regulated NMOS cascodes
 * ------------------------------------------------------------------------------
 * The amplifiers hold both pair drains at their own gate voltage. At 5 uA
-* the diode node comes within 0.1 V of that level, so the input cascode
+* the diode node comes within about 50 mV of that level, so the input cascode
 * runs in its linear region there. At 125 C the pair leaves saturation
 * above 15 uA, which costs little ratio while both drains are held at the
-* same level.
+* same level, but raises the input level at 25 uA, where B's drain meets
+* its J stack.
 
 * 8/0.5 um: passes 5 uA with 0.1 V across it. The two cascodes must match,
 * because unequal gate voltages reach the pair drains through the finite
@@ -64,10 +70,13 @@ xpair_out     drain_out diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.
 * about 2% of ratio.
 xcascode_in   diode     reg_in   drain_in  vss  sg13_lv_nmos w=8u   l=0.5u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 xcascode_out  out       reg_out  drain_out vss  sg13_lv_nmos w=8u   l=0.5u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-* 1.2/3 um: pair length, so that the drain level follows the diode node over
-* the corners
-xamp_in       reg_in    drain_in vss       vss  sg13_lv_nmos w=1.2u l=3u   as=0.408p ad=0.408p ps=3.08u  pd=3.08u
-xamp_out      reg_out   drain_out vss      vss  sg13_lv_nmos w=1.2u l=3u   as=0.408p ad=0.408p ps=3.08u  pd=3.08u
+* 0.8/3 um: pair length, so that the drain level follows the diode node over
+* the corners. The drains sit 0.31 to 0.41 V up at 125 C, 1.08 V, where the
+* pair is nearer saturation at 25 uA and the input there is 13 to 37 mV
+* lower than with a 1.2 um device. At 0.6 um the drains rise above the
+* input cascode's reach at 5 uA, and the two sides' drains part by 40 mV.
+xamp_in       reg_in    drain_in vss       vss  sg13_lv_nmos w=0.8u l=3u   as=0.272p ad=0.272p ps=2.28u  pd=2.28u
+xamp_out      reg_out   drain_out vss      vss  sg13_lv_nmos w=0.8u l=3u   as=0.272p ad=0.272p ps=2.28u  pd=2.28u
 * 8/1 um: a quarter of the source unit, 1.25 uA
 xload_in      reg_in    vbp      vdd       vdd  sg13_lv_pmos w=8u   l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 xload_out     reg_out   vbp      vdd       vdd  sg13_lv_pmos w=8u   l=1u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u

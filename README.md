@@ -60,37 +60,38 @@ the reasons and the routes tried are in `doc/operating_window.rst` and
 
 | Row               | Limit             | tt, schematic | Worst corner, schematic     | Bench   |
 |-------------------|-------------------|---------------|-----------------------------|---------|
-| function_tt       | at most 500 nA    | 64.4 nA       | (tt only)                   | pattern |
-| function          | at most 500 nA    | 64.4 nA       | 222.9 nA, ff_hot            | pattern |
-| gain_error        | within 2%         | +0.43%, +0.33% | -1.60%, ff_hot             | step    |
-| thd               | at most -45 dBc   | -68.3 dBc     | -51.1 dBc, fs_hot           | thd     |
-| thd_stretch       | at most -55 dBc   | -68.3 dBc     | (tt only)                   | thd     |
-| pedestal          | at most 200 nA    | 28.3 nA       | 70.1 nA, ss_cold            | zero    |
-| offset_sigma      | at most 200 nA    | 194.7 nA (30 samples) | (tt only)           | zero    |
-| power             | at most 300 uW    | 224.3 uW      | (tt only)                   | zero    |
-| noise             | at most 50 nA     | 78.2 nA (estimate) | (tt only)              | noise   |
+| function_tt       | at most 500 nA    | 62.4 nA       | (tt only)                   | pattern |
+| function          | at most 500 nA    | 62.4 nA       | 219.3 nA, ff_hot            | pattern |
+| gain_error        | within 2%         | +0.42%, +0.13% | -1.62%, ff_hot             | step    |
+| thd               | at most -45 dBc   | -65.9 dBc     | -50.6 dBc, fs_hot           | thd     |
+| thd_stretch       | at most -55 dBc   | -65.9 dBc     | (tt only)                   | thd     |
+| pedestal          | at most 200 nA    | 28.6 nA       | 67.1 nA, ss_cold            | zero    |
+| offset_sigma      | at most 200 nA    | 195.8 nA (30 samples) | (tt only)           | zero    |
+| power             | at most 300 uW    | 224.4 uW      | (tt only)                   | zero    |
+| noise             | at most 50 nA     | 78.1 nA (estimate) | (tt only)              | noise   |
 | loop_stability, sampling loop | at least 45 deg | 77.5 deg | 75.3 deg, ss_cold       | loop    |
-| cascode_stability, regulated cascode loop | at least 45 deg | 65.2 deg | 54.8 deg, ff_hot | cascode |
-| model_agreement   | at most 0.2 pp    | 0.33 pp       | (tt only)                   | model   |
+| cascode_stability, regulated cascode loop | at least 45 deg | 66.3 deg | 60.6 deg, ff_hot | cascode |
+| model_agreement   | at most 0.2 pp    | 0.16 pp       | (tt only)                   | model   |
 
 The gain error and pedestal at the crossings are given in the following
-table, each on the corner's own process and passives. The gain error fails
-at 125 C and 1.08 V on all three corners, because B's J stack has no room
-there while B's drain sits at the mirror's input level for 25 uA.
+table, each on the corner's own process and passives. Both rows are met at
+every crossing. The least margin is the -10 uA step at ff, 125 C, 1.08 V,
+where the mirror's input is still settling at 5 uA when the load samples
+(design notes, note 26).
 
 | Crossing          | Row         | tt                | ss_cold corner    | ff_hot corner     |
 |-------------------|-------------|-------------------|-------------------|-------------------|
-| -40 C, 1.08 V     | gain_error  | +0.41%, +0.38%    | (the ss_cold corner) | +0.28%, +0.27% |
-| -40 C, 1.32 V     | gain_error  | +0.20%, +0.21%    | +0.33%, +0.30%    | +0.12%, +0.13%    |
-| 125 C, 1.08 V     | gain_error  | -2.99%, -1.02%, fails | -5.25%, +0.02%, fails | -2.67%, -1.93%, fails |
-| 125 C, 1.32 V     | gain_error  | +0.36%, -0.85%    | +0.92%, -0.30%    | (the ff_hot corner) |
-| -40 C, 1.08 V     | pedestal    | 39.7 nA           | (the ss_cold corner) | 23.6 nA        |
-| -40 C, 1.32 V     | pedestal    | 10.6 nA           | 25.2 nA           | 1.2 nA            |
-| 125 C, 1.08 V     | pedestal    | 9.1 nA            | 25.6 nA           | 6.3 nA            |
-| 125 C, 1.32 V     | pedestal    | 11.4 nA           | 2.2 nA            | (the ff_hot corner) |
+| -40 C, 1.08 V     | gain_error  | +0.40%, +0.21%    | (the ss_cold corner) | +0.28%, +0.20% |
+| -40 C, 1.32 V     | gain_error  | +0.20%, +0.06%    | +0.33%, 0.00%     | +0.12%, +0.08%    |
+| 125 C, 1.08 V     | gain_error  | -0.19%, -1.22%    | -1.26%, -0.34%    | -0.95%, -1.91%    |
+| 125 C, 1.32 V     | gain_error  | +0.21%, -1.06%    | +0.73%, -0.63%    | (the ff_hot corner) |
+| -40 C, 1.08 V     | pedestal    | 39.7 nA           | (the ss_cold corner) | 24.0 nA        |
+| -40 C, 1.32 V     | pedestal    | 11.5 nA           | 25.7 nA           | 0.2 nA            |
+| 125 C, 1.08 V     | pedestal    | 8.3 nA            | 23.7 nA           | 2.4 nA            |
+| 125 C, 1.32 V     | pedestal    | 10.2 nA           | 0.8 nA            | (the ff_hot corner) |
 
 The cascode_stability row also runs at ff, -40 C, 1.32 V, where the
-cascode amplifier's gm is highest, and reads 60.4 deg there.
+cascode amplifier's gm is highest, and reads 62.0 deg there.
 
 The memories A and B (si_core) were drawn by `layout/si_core.py` for the
 first cut, and their own configuration, `signoff/si_core.toml`, still
