@@ -64,10 +64,10 @@ xpair_out     drain_out diode    vss       vss  sg13_lv_nmos w=2.5u l=3u   as=0.
 * same level, but raises the input level at 25 uA, where B's drain meets
 * its J stack.
 
-* 8/0.5 um: passes 5 uA with 0.1 V across it. The two cascodes must match,
-* because unequal gate voltages reach the pair drains through the finite
-* amplifier gain, and the pair's conductance at 125 C turns that into
-* about 2% of ratio.
+* 8/0.5 um: passes 5 uA with the 38 to 51 mV that it has there at 125 C,
+* 1.08 V. The two cascodes must match, because unequal gate voltages reach
+* the pair drains through the finite amplifier gain, and the pair's
+* conductance at 125 C turns that into about 2% of ratio.
 xcascode_in   diode     reg_in   drain_in  vss  sg13_lv_nmos w=8u   l=0.5u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 xcascode_out  out       reg_out  drain_out vss  sg13_lv_nmos w=8u   l=0.5u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 * 0.8/3 um: pair length, so that the drain level follows the diode node over
