@@ -10,13 +10,6 @@ si_delay switched-current one-clock delay
 1. Description
 ==============
 
-The figures of this datasheet were taken on the first cut of the cell,
-with its drawn si_core extracted, and have not been run again since the
-memory moved to the regulated stack with bootstrapped switches (section
-2.9 of the memory operating window record). The README gives the present
-circuit's figures on the schematic, and the pending list gives every row
-that it misses.
-
 si_delay returns each input current sample one clock period later, for the
 baseband channel filter of a low-power wireless PAN modem. It runs at
 20 MS/s from one 1.08 to 1.32 V supply on IHP SG13G2 sg13_lv devices, over
@@ -26,43 +19,67 @@ Each memory and the mirror reverse the direction of the current, so the
 transfer is I_out(n) = -I_in(n-1), with iin counted into the cell and iout
 counted out of it.
 
-Each memory is an NMOS device with a regulated cascode under a cascoded
-PMOS source J of 20 uA, and holds its gate voltage on 0.39 pF (a 16 x 16 um
-cap_cmim with the device gate). The gate switch is a CMOS transmission gate
-on the early phase, and its PMOS width follows its NMOS width on a line
-derived on SG13G2, so that the two channel charges cancel on the hold
-capacitor. The input of each memory is a second transmission gate on the
-main phase. A clock generator makes the overlapping main phases, the early
-phases and their complements from the 20 MHz clock, and a bias block makes
-the J gate line (vbp) and the cascode line (vcp) from a 10 uA reference,
-once for A and B and once more for the mirror (vbpm, vcpm).
+Each memory is a 1/0.13 um NMOS device under a regulated NMOS cascode, fed
+by a PMOS source J of 20 uA whose cascode gate is driven by a folded
+booster, so that J's drain stays at one level while the memory's drain
+moves. The memory holds its gate voltage on a 14 x 14 um cap_cmim. Its gate
+switch is a CMOS transmission gate on the early phase with a bootstrapped
+0.15 um NMOS half, and the 0.39 um PMOS half cancels the NMOS channel charge
+on the hold capacitor, on a width line derived on SG13G2 (section 9.3). The
+input of each memory is a bootstrapped NMOS gate on the main phase. A clock
+generator makes the overlapping main phases, the early phases and their
+complements from the 20 MHz clock. A bias block makes J's gate line (vbp),
+the cascode line (vcp), the level at which every booster holds J's drain
+(vrj) and the boosters' tail line (vbn) from a 10 uA reference, once for A
+and B and once more for the mirror (vbpm, vcpm, vrjm, vbnm).
 
 ::
 
     iin --> [ memory A ] --p2--> [ memory B ] --p1--> [ output mirror ] --> iout
              samples p1e          samples p2e          unity, regulated
                  ^                    ^                       ^
-    iref --> [ si_bias ] -- vbp, vcp to A and B, vbpm, vcpm to the mirror
+    iref --> [ si_bias ] -- vbp vcp vrj vbn to A and B, and again to the mirror
     clk  --> [ si_clockgen ] -- p1 p1e p2 p2e and complements --> every switch
 
 The cell is hand-written SPICE, one block a file. The blocks are listed in
 the following table.
 
-===========  ===================================================================
-Cell         Contents
-===========  ===================================================================
-si_bias      self-cascoded 10 uA reference, vbp from a full-width replica of
-             J at 20 uA, vcp for 0.3 V across J, the same two lines again for
-             the mirror (vbpm, vcpm), a 0.3 pF decoupler on each line
-si_memory    1/0.2 um memory device, 8/0.5 um cascode with a 6/1 um booster at
-             5 uA, J of 16/4 um with a 32/1 um cascode, gate switch of 0.6 um
-             NMOS and 0.77 um PMOS, input gate of 2 um each, both at 0.13 um,
-             0.39 pF hold capacitor
-si_core      memories A and B, drawn in common centroid
-si_mirror    input gate on p1, unity pair of 2.5/3 um NMOS with regulated
-             cascodes, 15 uA PMOS bias on each side
-si_clockgen  clock buffer, overlap and early-phase logic, matched drivers
-===========  ===================================================================
+============  ==================================================================
+Cell          Contents
+============  ==================================================================
+si_bias       self-cascoded 10 uA reference, vbp from a 128/1 um replica of J
+              at 20 uA whose drain is vrj, vcp from a 1.9/0.5 um diode at
+              10 uA, vbn for the booster tails, the same four lines again for
+              the mirror, a decoupler on each line
+si_booster    folded booster of 7.5 uA, an NMOS input pair folded through PMOS
+              common-gate devices on vcp onto an NMOS sink, driving a PMOS
+              cascode gate so that the source's drain stays at vrj
+si_bootstrap  NMOS switch whose gate a 54 fF capacitor, charged to the
+              supply while the switch is open, lifts above its drain side
+si_memory     1/0.13 um memory device, 16/0.3 um cascode regulated by a
+              6/3 um amplifier on 2.5 uA with 86 fF on its output, J of
+              128/1 um under a 48/0.5 um boosted cascode, gate switch of a
+              bootstrapped 0.15/0.13 um NMOS and a 0.39/0.13 um PMOS,
+              bootstrapped 0.5/0.13 um input gate, 14 x 14 um cap_cmim
+si_core       memories A and B, whose drawn view in common centroid is the
+              first cut's
+si_mirror     input gate of a 1.5/0.3 um NMOS and a 3/0.3 um PMOS on p1,
+              unity pair of 2.5/3 um NMOS whose drains 8/0.5 um cascodes hold
+              through 0.8/3 um amplifiers, 15 uA PMOS sources of three 32/1 um
+              units on each side under boosted cascodes
+si_clockgen   clock buffer, overlap and early-phase logic, RC delay elements,
+              matched drivers
+============  ==================================================================
+
+Sections 4, 5, 6 and 8, and the step, spectrum and layout plots of section
+7, give the figures of the first cut of the cell, on its schematic and with
+its drawn si_core extracted. Its memory had a 1/0.2 um device, a plain
+0.6/0.77 um transmission gate, a J of 16/4 um under a plain 32/1 um cascode
+and 0.39 pF of hold capacitance. The shipped circuit has been run on the
+schematic alone, because its si_core has not been drawn again, and section
+1 of the README gives its figures at tt and at the worst corner. The
+pending list gives every row that it misses, and section 9 gives the
+figures on which its sizes rest.
 
 2. Ports
 ========
@@ -87,7 +104,8 @@ iout        output     signal current out of the cell, valid during p1
 The cell is specified over the conditions in the following table. The
 last column gives how the benches drive each input, through a real source
 impedance. They load iout with a third memory that samples on p1, with its
-own bias and clock generator.
+own bias and clock generator, and hold that memory's drain at 0.55 V during
+p2, as the next stage's memory B holds it.
 
 =====================  ===========================  ============================
 Condition              Range                        In the benches
@@ -117,36 +135,51 @@ sf_cold    sf       1.08 V  -40 C        typical     typical
 fs_hot     fs       1.32 V  125 C        typical     typical
 =========  =======  ======  ===========  ==========  ===========
 
-Own rows also run at three points between the locked corners: fs at
--40 C and 1.08 V (fs cold, the worst case for the gate switch), ff at
--40 C and 1.32 V, and ff at 125 C and 1.08 V, each with the passives of
-its base corner.
+Own rows also run at crossings of the supply and temperature ranges
+between the locked corners, each on the process and passives of its base
+corner. They are given in the following table. The four crossings of tt
+are -40 and 125 C, each at 1.08 and 1.32 V, and the window rows are
+those of the memory's operating window (switch, gm, conductance, the
+saturation margins, input drop and mirror level).
+
+=============================  ========  ===============================================
+Process and condition          Passives  Rows
+=============================  ========  ===============================================
+tt, the four crossings         typical   gain_error, pedestal
+ss, 125 C, 1.08 V              wcs       gain_error, pedestal, settling, window rows
+ss, -40 and 125 C, 1.32 V      wcs       gain_error, pedestal
+ff, -40 C, 1.08 V              bcs       gain_error, pedestal
+ff, 125 C, 1.08 V              bcs       gain_error, pedestal, settling, window rows,
+                                         clock_overlap_max
+ff, -40 C, 1.32 V              bcs       gain_error, pedestal, window rows,
+                                         cascode_stability, clock_overlap, stress
+fs, -40 C, 1.08 V              typical   function, window rows
+=============================  ========  ===============================================
 
 4. Results at every corner
 ==========================
 
-The figures in this section come from two release runs of the present
-circuits, ``signoff run signoff/si_delay.toml --release`` (section 10). In
-the first every whole-cell bench simulated the schematic, si_core
-included, with junction areas and estimated wire loads. In the second
-every whole-cell bench simulated si_core as Magic extracts it from the
-drawn layout, with its wiring capacitance, and the other blocks as their
-schematics. The report of the second run lists si_bias, si_clockgen,
-si_memory and si_mirror as simulated from their SPICE netlists and names
-no such note for si_core. The circuits did not change between the two
-runs.
+The figures in this section are the first cut's (section 1). They come from
+two release runs of ``signoff run signoff/si_delay.toml --release`` on that
+circuit (section 10). In the first every whole-cell bench simulated the
+schematic, si_core included, with junction areas and estimated wire loads.
+In the second every whole-cell bench simulated si_core as Magic extracts it
+from the drawn layout, with its wiring capacitance, and the other blocks as
+their schematics. The report of the second run lists si_bias, si_clockgen,
+si_memory and si_mirror as simulated from their SPICE netlists and names no
+such note for si_core. The circuits did not change between the two runs.
 
-Figures in bold miss their limit. Every row with a missed figure stands in
-``signoff/pending`` with its figures and its reason, and the reasons and the
-routes tried are in the memory operating window record (section 2) and the
-design review record. A dash marks a corner at which the row is not run.
+Figures in bold missed their limit. A dash marks a corner at which the row
+was not run. The reasons and the routes tried are in the memory operating
+window record (section 2) and the design review record, and the pending
+list holds the shipped circuit's figure for every row that it misses.
 
 4.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are given in the following table, with the
-schematic and the extracted si_core on two lines. Gain error is given for
-the positive and the negative step.
+The rows of the specification on the first cut are given in the following
+table, with the schematic and the extracted si_core on two lines. Gain
+error is given for the positive and the negative step.
 
 ====================  ===============  =========  =========  =========  =========  =========  =========
 Row                   Limit            si_core    tt         ss_cold    ff_hot     sf_cold    fs_hot
@@ -173,9 +206,11 @@ model_agreement       at most 0.2 pp   schematic  0.18       -          -       
 \                                      extracted  0.12       -          -          -          -
 ====================  ===============  =========  =========  =========  =========  =========  =========
 
-The noise and loop benches hold si_memory and si_mirror as schematics and
+The noise and loop benches held si_memory and si_mirror as schematics and
 no si_core, so both runs gave the same figures, which are given in the
-following table.
+following table. The loop rows give the phase margin of each memory's
+sampling loop, and the first cut had no row for the regulated cascode loop
+inside each memory.
 
 ====================  ===============  =========  =========  =========  =========  =========
 Row                   Limit            tt         ss_cold    ff_hot     sf_cold    fs_hot
@@ -189,28 +224,27 @@ The offset is the sigma of 30 fixed-seed mismatch samples at tt. The
 specification sets it on the schematic, and signoff holds it on the
 extracted cell as well. The 30-sample figure depends on the order in which
 the mismatch is drawn, which differs between the two netlists, and the hand
-calculation gives 195 nA (memory operating window record, section 5), so
-the row has no margin (``signoff/pending``, offset_margin). The noise figure
-is an estimate from .noise (section 6). thd_stretch is a stretch row,
-printed and gating nothing. model_agreement compares the model with the
-cell of the same run (section 8). On the schematic it comes from
-``signoff sim signoff/si_delay.toml model --corner tt``, run after the first
-release run once the model bench took the memories' block runs from
-si_core (the first release run read 0.23 pp), and on the extracted cell
-from the second release run.
+calculation for the first cut's mirror gave 195 nA (design notes, note 15),
+so the row had no margin. The noise figure is an estimate from .noise
+(section 6). thd_stretch is a stretch row, printed and gating nothing.
+model_agreement compares the model with the cell of the same run (section
+8). On the schematic it comes from ``signoff sim signoff/si_delay.toml
+model --corner tt``, run after the first release run once the model bench
+took the memories' block runs from si_core (the first release run read 0.23
+pp), and on the extracted cell from the second release run.
 
 4.2 Own rows
 ------------
 
-The own rows of the project, which hold the operating window of the
-memory, the clocks and the mirror, are given in the following table. The
-window, clock and mirror benches simulate si_memory, si_clockgen and
-si_mirror as schematics, and both release runs gave the same figures for
-them. gain_error_tt is the gain error row at tt alone, which the hold
-capacitor fault fails, and model_gain_error is the model's own gain error
-at tt (the worse of the two steps), which the same fault fails through the
-model bench. Both are given on the extracted si_core, with the schematic's
-figures in parentheses.
+The own rows of the project on the first cut, which held the operating
+window of the memory, the clocks and the mirror, are given in the following
+table. The window, clock and mirror benches simulated si_memory,
+si_clockgen and si_mirror as schematics, and both release runs gave the
+same figures for them. gain_error_tt is the gain error row at tt alone,
+which the hold capacitor fault fails, and model_gain_error is the model's
+own gain error at tt (the worse of the two steps), which the same fault
+fails through the model bench. Both are given on the extracted si_core,
+with the schematic's figures in parentheses.
 
 =====================  ================  ===============  ==========  ==========  ==========  ==========
 Row                    Limit             tt               ss_cold     ff_hot      sf_cold     fs_hot
@@ -233,9 +267,9 @@ clock_edge_max         at most 0.5 ns    0.312            0.456       0.241     
 mirror_settling        at most 3 ns      2.71             2.44        **4.43**    2.33        **4.22**
 =====================  ================  ===============  ==========  ==========  ==========  ==========
 
-The own rows between the locked corners are given in the following table.
-function_fs_cold holds the whole cell, and its figure is given for both
-netlists of si_core.
+The first cut's own rows between the locked corners are given in the
+following table. function_fs_cold holds the whole cell, and its figure is
+given for both netlists of si_core.
 
 ========================  ================  ==================  ====================
 Row                       Limit             Condition           Figure
@@ -246,41 +280,45 @@ clock_overlap_ff_cold     at least 0.3 ns   ff, -40 C, 1.32 V   0.303
 clock_overlap_max_ff_low  at most 0.6 ns    ff, 125 C, 1.08 V   0.593
 ========================  ================  ==================  ====================
 
-function_fs_cold meets its limit on the extracted si_core, by 9.6 nA, and
-is no longer listed in ``signoff/pending``. window_switch_fs_cold, which
-holds the cause of that case, is still missed.
+function_fs_cold met its limit on the extracted si_core by 9.6 nA, while
+window_switch_fs_cold, which holds the cause of that case, was missed.
 
 4.3 Planted faults
 ------------------
 
-Each release run applied the faults of its configuration, each to a copy
-of the project, and every fault was caught in both. The figures of the
-second run, on the extracted si_core, are given first. The hold capacitor
-removed from si_memory and from the layout of si_core gave a tt gain error
-of -16.90% and -13.76% (gain_error_tt), and through the model bench a model
-gain error of -19.58% and -13.74% (model_gain_error), where the schematic
-had given +8.74% and +8.92%, and +9.28% and +9.36%. Memory A's PMOS gate
-switch on p1e gave a tt pattern error of 9676 nA (function_tt), against
-9584 nA on the schematic. The p1 line routed along memory A's gate net in
-the layout of si_core, which only the second run carries, gave a pedestal
-of 2222 to 2632 nA over the five corners (pedestal), 2632 nA at tt.
+Each release run applied the faults of its configuration to the first cut,
+each to a copy of the project, and every fault was caught in both. The
+figures of the second run, on the extracted si_core, are given first. The
+hold capacitor removed from si_memory and from the layout of si_core gave a
+tt gain error of -16.90% and -13.76% (gain_error_tt), and through the model
+bench a model gain error of -19.58% and -13.74% (model_gain_error), where
+the schematic had given +8.74% and +8.92%, and +9.28% and +9.36%. Memory
+A's PMOS gate switch on p1e gave a tt pattern error of 9676 nA
+(function_tt), against 9584 nA on the schematic. The p1 line routed along
+memory A's gate net in the layout of si_core, which only the second run
+carries, gave a pedestal of 2222 to 2632 nA over the five corners
+(pedestal), 2632 nA at tt.
 
 4.4 Drawn si_core
 -----------------
 
-si_core is drawn by ``layout/si_core.py`` and signed off in its own
-configuration, ``signoff/si_core.toml``, whose CI run of commit 9a81450
-passed with no DRC violation, 22 devices and 14 ports matched in LVS, and
-104.8 fF of wiring capacitance extracted (capacitance only). The cell
-measures 48.4 x 58.6 um (2831 um2). Its core bench drives A with 5 uA from
-the cell's own bias and reads what B returns one phase later.
+si_core is drawn by ``layout/si_core.py`` with the first cut's memories and
+has not been drawn again with the regulated stack. Its own configuration,
+``signoff/si_core.toml``, still passes DRC on that layout, while its LVS,
+extraction and core rows stand in ``signoff/pending``, because the drawn
+cell lacks the vrj and vbn ports. On the first cut the configuration
+passed in the CI run of commit 9a81450, with no DRC violation, 22 devices
+and 14 ports matched in LVS, and 104.8 fF of wiring capacitance extracted
+(capacitance only). The cell measures 48.4 x 58.6 um (2831 um2). Its core
+bench drives A with 5 uA from the cell's own bias and reads what B returns
+one phase later.
 
-The following table gives the core bench on the extracted si_core and on
-the schematic, from ``signoff sim signoff/si_core.toml core --corner
-CORNER``, without and with ``--schematic``, run on the present circuits.
-The schematic is the LVS netlist, which is the schematic less its
-estimated wire loads. In that CI run the layout fault (the p1 line along
-memory A's gate net) read 2647 nA on core_pedestal at tt and was caught.
+The following table gives the core bench on the first cut's si_core,
+extracted and as schematic, from ``signoff sim signoff/si_core.toml core
+--corner CORNER``, without and with ``--schematic``. The schematic is the
+LVS netlist, which is the schematic less its estimated wire loads. In that
+CI run the layout fault (the p1 line along memory A's gate net) read
+2647 nA on core_pedestal at tt and was caught.
 
 ====================  ==============  =========  =========  =========  =========  =========  =========
 Row                   Limit           tt         tt         ss_cold    ss_cold    ff_hot     ff_hot
@@ -296,11 +334,11 @@ core_pedestal         at most 200 nA  2.0        2.7        14.1       12.5     
 The power row is the mean power of the cell's own vdd source over six
 whole clock periods at zero input, after start-up. That source feeds the
 bias block, the clock generator, memories A and B and the output mirror, so
-the figure includes the four bias branches that mirror iref. The reference
+the figure includes the bias branches that mirror iref. The reference
 current comes from a separate bench source and is not counted. Neither is
 the load memory, which has its own supply, nor the clock source, which
-charges only the input of the clock buffer. The figures at tt are given in
-the following table.
+charges only the input of the clock buffer. The first cut's figures at tt
+are given in the following table.
 
 ====================  ==============  ========================================
 Figure                tt              Source
@@ -309,10 +347,10 @@ Power without iref    187.4 uW        zero bench, second release run
 Power with iref       not available   the zero bench measures vdd alone
 ====================  ==============  ========================================
 
-The release run on the schematic gave 187.0 uW. A 10 uA reference drawn
-from vdd would add 12 uW at 1.20 V, about 199.4 uW in all, which is
-arithmetic and not a run. The power row is held
-at tt only, so no figure exists at the other corners.
+The first cut's release run on the schematic gave 187.0 uW. A 10 uA
+reference drawn from vdd would add 12 uW at 1.20 V, about 199.4 uW in all,
+which is arithmetic and not a run. The power row is held at tt only, so no
+figure exists at the other corners.
 
 6. Noise
 ========
@@ -327,10 +365,10 @@ the load memory through its own loop, so its part is the load's gate noise
 to 1 GHz less the load's own, through the same gm. The mirror's output
 noise to 10 MHz is printed beside it.
 
-The split that the bench prints at tt is given in the following table, from
-``make noise-record`` (the noise bench at tt on the schematic), on the
-design and on a copy without the hold capacitor. The release run gave the
-same 55.2 nA.
+The split that the bench printed at tt on the first cut is given in the
+following table, from ``make noise-record`` (the noise bench at tt on the
+schematic), on the design and on a copy without the hold capacitor. The
+release run gave the same 55.2 nA.
 
 ===================================  ==============  =======================
 Part                                 Design          Without hold capacitor
@@ -344,9 +382,9 @@ Total, mirror to 1 GHz (noise row)   **55.2 nA**     **203.7 nA**
 ===================================  ==============  =======================
 
 The totals are the root sum of squares of two memories and the mirror. The
-noise row takes the mirror to 1 GHz and misses its 50 nA by 5.2 nA, which
-stands in ``signoff/pending``. The two memories carry about three quarters
-of the noise power.
+noise row takes the mirror to 1 GHz, and on the first cut it missed its
+50 nA by 5.2 nA, with the two memories carrying about three quarters of
+the noise power. The shipped circuit's figure is given in section 9.4.
 
 7. Curves
 =========
@@ -356,31 +394,32 @@ of the noise power.
 
 .. image:: step_response.png
 
-The pin currents of the step bench at tt with the extracted si_core, from
-``signoff sim signoff/si_delay.toml step --corner tt --samples 0`` as
-``make datasheet-plots`` runs it, show a +10 uA and a -10 uA input step returning
-inverted one clock later, with the sample windows marked. The switching
-spikes, which reach about 55 uA, are clipped at 13 uA.
+The pin currents of the step bench at tt on the first cut with its
+extracted si_core, from ``signoff sim signoff/si_delay.toml step --corner
+tt --samples 0`` as ``make datasheet-plots`` runs it, show a +10 uA and a
+-10 uA input step returning inverted one clock later, with the sample
+windows marked. The switching spikes, which reach about 55 uA, are clipped
+at 13 uA.
 
 7.2 Output spectrum
 -------------------
 
 .. image:: output_spectrum.png
 
-The spectrum of the 128 output samples of the thd bench at tt with the
-extracted si_core, from ``signoff sim signoff/si_delay.toml thd --corner tt
---samples 0`` as ``make datasheet-plots`` runs it, shows the 8 uA sine at
-1.094 MHz and harmonics 2 to 9 folded into the band.
+The spectrum of the 128 output samples of the thd bench at tt on the first
+cut with its extracted si_core, from ``signoff sim signoff/si_delay.toml
+thd --corner tt --samples 0`` as ``make datasheet-plots`` runs it, shows
+the 8 uA sine at 1.094 MHz and harmonics 2 to 9 folded into the band.
 
 7.3 Gate switch map
 -------------------
 
 .. image:: switch_map.png
 
-The on-resistance of the first-cut gate switch against the memory gate
-level, from the records of ``make window`` on the schematic, drawn by
-``make plots``, shows the dead zone above 15 kohm at the cold corners and
-at fs cold.
+The on-resistance of the gate switch against the memory gate level, from
+the records of ``make window`` on the schematic, drawn by ``make plots``,
+stays between 2.6 and 5.5 kohm at the five corners, under the 15 kohm
+window at every level from 0.30 to 0.90 V.
 
 7.4 Width relation
 ------------------
@@ -390,14 +429,15 @@ at fs cold.
 The PMOS width that zeroes one memory's pedestal for each NMOS width, with
 the fitted line at each corner and the drift of slope and offset, comes from
 the records of ``make relation-corners`` on the schematic, drawn by ``make
-plots``. ss_cold has no line because its search did not converge.
+plots``. tt has no line, because its search stopped for one NMOS width
+(section 9.3).
 
 7.5 Layout of si_core
 ---------------------
 
 .. image:: si_core_layout.png
 
-The drawn si_core, from ``make layout-png`` on the GDS that
+The drawn si_core of the first cut, from ``make layout-png`` on the GDS that
 ``layout/si_core.py`` writes, shows the memory devices and J units of A and
 B in common-centroid rows with dummies at the ends, and the two hold
 capacitors side by side on the centroid axis.
@@ -426,9 +466,10 @@ the mirror's input level, and the mirror's terms from the mirror on its own
 bias lines, holding into the load memory's level. The bench then runs the
 model and the step deck on the whole cell and prints both gain errors.
 
-The parameters at each corner are given in the following table, from
-``signoff sim signoff/si_delay.toml model --corner CORNER`` with the
-extracted si_core, run after the second release run on the same circuits.
+The first cut's parameters at each corner are given in the following
+table, from ``signoff sim signoff/si_delay.toml model --corner CORNER``
+with the extracted si_core, run after the second release run on the same
+circuits.
 A and B share gm and C, which come from the same memory run.
 
 =================  ==========  ==========  ==========  ==========  ==========
@@ -460,9 +501,10 @@ read as in the schematic runs before. On the schematic si_core the tt
 column read -0.88 and -1.47 nA for q_ped and +0.00136 and +0.00150 for
 q_lin.
 
-The model's gain error and the cell's are compared in the following table,
-from the same runs. The cell's figures are given for the +10 and the
--10 uA step in that order, and the model's as the range of the two.
+The model's gain error and the cell's on the first cut are compared in
+the following table, from the same runs. The cell's figures are given for
+the +10 and the -10 uA step in that order, and the model's as the range of
+the two.
 
 ===============  ================  ================  ==========
 Corner           Model (%)         Cell (%)          Agreement
@@ -474,14 +516,15 @@ sf_cold          -2.73 to -2.29    -2.95, -3.46      0.74 pp
 fs_hot           -4.46 to +0.54    -5.15, -1.72      2.25 pp
 ===============  ================  ================  ==========
 
-The specification holds the agreement at tt only, where it is met on the
-extracted si_core (0.18 pp on the schematic). Away from tt the block runs
-miss part of what the cell does, and the model is not used there. At
-ss_cold the gate switch sits in its dead zone and the cell's error changes
-sign between the two steps, which the model does not carry, and at the hot
-corners the mirror's rising time constant reaches 6 to 8 ns. The hold
-capacitor fault moves the model with the cell. On a copy without the
-cap_cmim the model reads -19.58% and -13.74% at tt (second release run,
+The specification holds the agreement at tt only, where the first cut met
+it on the extracted si_core (0.18 pp on the schematic), and the shipped
+circuit meets it on the schematic (README, section 1). Away from tt the
+block runs miss part of what the cell does, and the model is not used
+there. At ss_cold the gate switch sits in its dead zone and the cell's
+error changes sign between the two steps, which the model does not carry,
+and at the hot corners the mirror's rising time constant reaches 6 to 8 ns.
+The hold capacitor fault moves the model with the cell. On a copy without
+the cap_cmim the model reads -19.58% and -13.74% at tt (second release run,
 section 4.3).
 
 8.1 Long records
@@ -489,8 +532,9 @@ section 4.3).
 
 Records too long for a transistor run use the model with the parameters
 of the model bench at tt (``make model-linearity`` and ``make
-model-spectrum``, recorded in ``runs/``), run with the extracted si_core in
-the model bench and in the cell's runs beside them. Their figures are given
+model-spectrum``, recorded in ``runs/``). The records were made on the
+first cut, with the extracted si_core in the model bench and in the cell's
+runs beside them. Their figures are given
 in the following table, each beside the one point of the cell that was run
 with it.
 
@@ -545,25 +589,36 @@ because a longer channel raises the signal-dependent charge with the square
 of its length, and the memory length and overdrive were chosen together
 with the switch rather than from gm/ID tables alone.
 
-9.2 Dead zone of the gate switch
---------------------------------
+9.2 Gate switch
+---------------
 
-The switch map records that the first-cut gate switch stays under
-its 15 kohm window at ss_cold only below 0.39 V or above 0.72 V, and at fs
-cold only below about 0.46 V or above 0.69 V, while the memory gate sits
-between 0.60 and 0.70 V at ss_cold over 10 to 30 uA. The switch then reads
-101 kohm at ss_cold, 50.8 kohm at fs cold and 28.2 kohm at sf_cold.
+On sg13_lv a plain transmission gate has a dead zone at 1.08 V and -40 C
+(section 9.1). On the first cut (0.6/0.13 um NMOS, 0.77/0.13 um PMOS)
+the switch read 101.3 kohm at ss_cold, 28.2 kohm at sf_cold and 50.8 kohm
+at fs, -40 C, 1.08 V against its 15 kohm window, while the memory gate
+sat between 0.60 and 0.70 V at ss_cold, and the pattern error reached
+769.8 nA at ss_cold on the schematic against 500 nA (section 4).
 
-The first cut does not avoid the dead zone at ss_cold and at fs, -40 C,
-1.08 V. There the pattern error reaches 767 nA and 640 nA against 500 nA,
-and THD at ss_cold is -35.3 dBc. A boosted early phase on the first cut
-was ruled out in review, because it mends the switch but not the headroom
-of J at ss_cold. The stacks tried after it are a regulated-gate memory with
-a plain and with a boosted NMOS half of the gate switch, and a folded
-regulated-gate stack with a bootstrapped NMOS half. They are recorded in
-section 2 of the memory operating window record and in the design review
-record, and none closes the 1.08 V corners within the noise limit, so none
-is built. The rows concerned stand in ``signoff/pending``.
+The shipped gate switch bootstraps its NMOS half (si_bootstrap). A 54 fF
+cap_cmim is charged to the supply while the memory holds and is placed
+between the switch gate and the drain side while the memory samples, so
+that the gate sits about 0.96 VDD above the drain at every gate level.
+The bottom plate follows the drain through a 0.15/1 um device into 24 fF,
+so that a drain left near the supply before the first sample meets the
+gate side through the switch before the boost arrives. The discharge path
+of the boosted gate has a cascode on the supply. The stress bench reads
+1.52 V at most across any device at ff, -40 C, 1.32 V, where the boosted
+gates sit highest, against 1.65 V. The PMOS half stays plain on the early
+phase's complement, which two minimum inverters delay, so that the two
+halves cross their thresholds within 50 ps at turn-off.
+
+The switch reads 2.7 to 5.9 kohm at the five corners and at the four
+crossings of the window rows (memory operating window record, section 1),
+and has no dead zone (section 7.3). The pattern error is 219.3 nA at
+worst over the corners (ff_hot) and 57.7 nA at fs, -40 C, 1.08 V
+(``signoff run`` on the schematic). The input gates are bootstrapped
+0.5/0.13 um NMOS devices of the same kind, which drop 16 to 36 mV at
+10 uA against the window's 50 mV and add little load to the drain.
 
 9.3 Width relation
 ------------------
@@ -571,64 +626,133 @@ is built. The rows concerned stand in ``signoff/pending``.
 The paper derives the PMOS width of the switch against its NMOS width for
 memory devices of 20 um and wider, with NMOS switches of 2 to 10 um, and
 fits Wp = 0.97 Wn + 6.4 um (its section 4, table 1 and equation 5). On
-sg13_lv the relation bench finds, for NMOS widths of 0.15 to 2 um, the PMOS
-width that zeroes the pedestal of one memory, and the line at tt is
-Wp = 1.266 Wn + 0.005 um with a largest residual of 2 nm. The two channels
-balance here at a near-constant width ratio, set by their channel charges at
-the 0.58 V sampling level, and the published offset of 6.4 um belongs to
-its process. For the 0.6 um NMOS of this cell the published line would give
-a 7.0 um PMOS, against the 0.77 um used.
+sg13_lv, with the bootstrapped NMOS half, the relation bench finds the PMOS
+width that zeroes the pedestal of one memory at zero input for NMOS widths
+of 0.15 to 0.6 um. The lines at each corner are given in the following
+table, from ``make relation-corners`` on the schematic, with the PMOS width
+that balances the 0.15 um NMOS of the cell. A dash marks the corner whose
+search did not converge.
 
-The line at each corner is given in the following table, from ``make
-relation-corners`` on the schematic.
+=========  ======  ===========  =========  ================
+Corner     Slope   Offset       Residual   Wp at 0.15 um
+=========  ======  ===========  =========  ================
+tt         -       -            -          -
+ss_cold    2.321   +0.071 um    0.044 um   0.416 um
+ff_hot     1.974   +0.099 um    0.045 um   0.378 um
+sf_cold    1.638   +0.144 um    0.090 um   0.402 um
+fs_hot     2.606   -0.004 um    0.069 um   0.387 um
+=========  ======  ===========  =========  ================
 
-=========  ======  ===========  ========================
-Corner     Slope   Offset       Residual
-=========  ======  ===========  ========================
-tt         1.266   +0.005 um    0.002 um
-ss_cold    none                 search did not converge
-ff_hot     1.437   -0.053 um    0.005 um
-sf_cold    1.090   +0.084 um    0.053 um
-fs_hot     1.482   -0.055 um    0.010 um
-=========  ======  ===========  ========================
+At 0.15 um the balancing width lies between 0.378 and 0.416 um at the four
+corners that converged, and the cell uses 0.39 um. At tt the search
+stopped for one NMOS width, where the pedestal jumps between two PMOS
+widths 0.1 nm apart without a zero inside its 0.5 nA tolerance, so tt has
+no line. The published line would give a 6.55 um PMOS for the 0.15 um
+NMOS. Its offset belongs to its process. Here the bootstrapped NMOS half
+has its gate about 0.96 VDD above its source, while the PMOS half conducts
+40 to 200 mV above its threshold, so the PMOS is about 2.6 times as wide.
 
-The slope rises by about 17% at the hot corners, where the sampling level
-falls to 0.50 to 0.52 V and the NMOS half gains overdrive against the
-PMOS half. At the cold corners the gate level lies in the dead zone of
-section 9.2, so the line bends at sf_cold and the search stops at ss_cold.
-The cell is sized from the tt line.
+The slope drifts from 1.64 at sf_cold to 2.61 at fs_hot, and the offset
+from -0.004 to +0.144 um. Residuals of 44 to 90 nm show the points off a
+straight line at the wider NMOS widths, whose bootstrapped charge grows
+with the device. The PMOS half's charge follows the gate level far more
+than the bootstrapped NMOS charge does, so a width that nulls the pedestal
+leaves a level-dependent part. PMOS widths from 0.15 to 0.39 um met the
+gain error row at tt, ss_cold and ff_hot in runs on copies of the project
+(design notes, note 20), and the cell keeps 0.39 um, inside the band of
+the four corners.
 
-9.4 Hold capacitance
---------------------
+9.4 Hold capacitance and memory device
+--------------------------------------
 
-Each memory gate holds 0.39 pF in all, against the specification's starting
-point of about 0.3 pF. With 0.3 pF and a 2/0.13 um memory device (gm of 260
-uS) each memory gave 42 nA and the total 59 nA (design review record, D2).
-The memory device was therefore moved to 1/0.2 um (gm of 190 uS at 20 uA)
-and the cap_cmim to 16 x 16 um, which brings each memory to 33.4 nA
-(section 6). The larger capacitor also lowers the injected charge against
-the stored charge. Without the hold capacitor the noise estimate reads
-203.7 nA and the tt gain error +8.5% and +8.7% (sections 4.3 and 6), so the
-capacitor carries both figures. The published cell stores on the memory
+The specification's starting point is about 0.3 pF on each memory gate,
+counting the gate capacitance and any added cap_cmim. Each memory holds its
+gate on a 14 x 14 um cap_cmim of about 0.29 pF, and the model bench reads
+302.9 fF on the gate node in all at tt (``signoff run`` on the schematic).
+The size is set by settling. B samples from the holding A with A's drain
+and both input gates on its node (design review R37), and the residual on
+B's hold capacitor, which the settling rows hold to 0.6%, reads 0.34 to
+0.59% at four corners, 0.625% at fs_hot, and 1.44% and 0.78% at ss and ff,
+125 C, 1.08 V, where those rows stand in the pending list. A larger
+capacitor raises the time constant C/gm at every one of them. On a copy
+without the cap_cmim the cell's gain error at tt reads +2.40% and +0.63%
+(the hold capacitor fault).
+
+The sampled noise estimate reads 78.1 nA at tt against 50 nA (noise bench,
+``signoff run`` on the schematic), 50.2 nA from each memory at a gm of
+203.5 uS and 32.4 nA from the mirror at the load's gate. Each memory's part
+is above the first cut's 33.5 nA because of the smaller capacitance and
+because J, in weak inversion for the least saturation voltage, has about
+1.6 times the device's gm (design review R40). With the capacitance set by
+settling at ff_hot, the lowest noise found on paper is about 51 nA (design
+review R32), so the row stands in the pending list as out of reach. The
+bench takes its operating point with the bootstrapped switches nearly off
+(design notes, note 18) and counts the sampling terms alone (design review
+R31).
+
+The memory device is 1/0.13 um, against 1/0.2 um on the first cut. Its
+gate sits at 0.47 to 0.75 V over 10 to 30 uA at the five corners and four
+crossings, and gm at 10 uA is 110 to 141 uS against the window's 110 uS
+(memory operating window record, section 1). Both ends of that range
+bind. The level at 30 uA at ss_cold sets the room of J's stack, and gm at
+10 uA when hot sets the settling. The published cell stores on the memory
 device's own gate-source capacitance, and the paper names no added
 capacitor.
 
 9.5 Memory and mirror topology
 ------------------------------
 
-Each memory here is an NMOS device under a regulated cascode (a 6/1 um
-booster at 5 uA), fed by a PMOS source J of 16/4 um under a 32/1 um
-cascode, so that J gives the same current in both phases while the drain
-moves. With a plain cascode the holding conductance was 0.35 to 0.5% of
-gm on sg13_lv at the 0.25 to 0.3 V that the stack allows, and with the
-regulated cascode it is 0.158% at tt, still above the 0.065% of the window
-(section 4.2). The output mirror is a unity pair of 2.5/3 um NMOS whose
-drains are held at the same level (about 0.29 V at tt) by regulated
-cascodes, so that its ratio does not follow the output voltage. It has
-15 uA PMOS bias sources on each side and an input transmission gate on p1,
-and it drives the next memory. Its sources take their own pair of bias
-lines, because on lines shared with A and B their kicks cost about 0.3% of
-gain at tt (design notes, note 17).
+Each memory is an NMOS device under a regulated NMOS cascode, fed by a
+PMOS source J whose cascode is regulated as well, so that J gives the same
+current in both phases while the drain moves. J is a 128/1 um PMOS in 8 um
+fingers at 20 uA under a 48/0.5 um cascode. The cascode gate is driven by a
+folded booster (si_booster), which compares J's drain with vrj, the drain
+of a replica J in si_bias that a plain cascode on vcp holds at J's
+saturation voltage plus 40 to 60 mV. The booster's NMOS input pair is
+folded through PMOS common-gate devices on vcp onto an NMOS sink, so that
+its output sits at the cascode gate level (0.41 to 0.79 V over the
+corners), and it draws 7.5 uA.
+
+The memory's 16/0.3 um NMOS cascode runs near weak inversion, so that the
+drain can fall to 0.45 V. Its amplifier is a 6/3 um NMOS on 2.5 uA, whose
+gate-source voltage holds the cascode's source about 60 mV under the mirror
+input at 5 uA at every corner, because B's drain follows the mirror input
+while B holds (design notes, note 19). An 86 fF cap_cmim on the
+amplifier's output makes that node the dominant pole of the cascode loop,
+which rang near 300 MHz after every switch edge without it (design notes,
+note 25). The loop keeps 60.6 to 83.4 degrees of phase margin at the five
+corners and 62.0 degrees at ff, -40 C, 1.32 V, where the amplifier's gm is
+highest (cascode_stability, ``signoff run`` on the schematic).
+
+With a plain cascode the holding conductance was 0.35 to 0.5% of gm on
+sg13_lv, and with the first cut's regulated NMOS cascode under a plain J
+cascode it was 0.158% at tt. On the shipped stack it is 0.014 to 0.099%
+over the corners and crossings against the window's 0.065%, which the hot
+corners still miss (memory operating window record, section 1). The first
+cut missed the gain error row at four corners (-6.06% at worst, at ss_cold
+on the extracted core), and the shipped circuit meets it at every corner
+and crossing, with -1.91% at worst at ff, 125 C, 1.08 V (README,
+section 1).
+
+The output mirror is a unity pair of 2.5/3 um NMOS whose drains are held at
+the same level by 8/0.5 um cascodes through 0.8/3 um amplifiers, so that
+its ratio does not follow the output voltage. The amplifiers hold the pair
+drains at 0.31 to 0.41 V at 125 C, 1.08 V, the highest level tried at which
+the input cascode still reaches them at 5 uA, so that the pair is nearer
+saturation at 25 uA and the mirror input there, which B's drain follows,
+stays lower (design notes, note 26). The input gate is a 1.5/0.3 um NMOS
+and a 3/0.3 um PMOS on p1, because 0.3 um has a lower threshold than
+0.13 um, and it drops 30 to 40 mV at 25 uA at 125 C, 1.08 V. Each side has
+a 15 uA PMOS source of three 32/1 um units at J's current density under a
+cascode driven by a booster of the same design. The mirror takes its own
+copy of the four bias lines, because on lines shared with A and B its kicks
+cost about 0.3% of gain at tt (design notes, note 17).
+
+The 2.5/3 um pair is kept for the offset row, which reads 195.8 nA over
+30 samples against 200 nA, with about 220 nA for the mirror by hand
+calculation (memory operating window record, section 5). Its time constant
+at 5 uA, 4.11 ns at ff_hot and 3.95 ns at fs_hot against 3 ns
+(mirror_settling), stands in the pending list.
 
 The published cell is a single memory device with a current source, a
 CMOS switch on its gate and a second switch at its output for the track,
@@ -639,12 +763,12 @@ set a signal ratio.
 10. Release check
 =================
 
-``signoff run signoff/si_delay.toml --release`` was run twice on the present
-circuits, first with the schematic si_core and then with the extracted
-si_core in every whole-cell bench. Both ended in SIGNOFF FAIL, because a
-release admits no open item. The lock check passed in both, and every
-fault of the configuration was caught, three in the first run and four in
-the second, which adds the layout fault.
+``signoff run signoff/si_delay.toml --release`` was run twice on the first
+cut, first with the schematic si_core and then with the extracted si_core
+in every whole-cell bench. Both ended in SIGNOFF FAIL, because a release
+admits no open item. The lock check passed in both, and every fault of the
+configuration was caught, three in the first run and four in the second,
+which adds the layout fault.
 
 In the first run 15 of the 29 row items passed, and model_agreement (0.23
 pp, met since as section 4.1 says) and function_fs_cold were among those
@@ -653,8 +777,11 @@ there are function, gain_error, thd, noise, the six window rows of the
 memory, window_switch_fs_cold and mirror_settling, with the figures of
 section 4. The one further item reported that function_fs_cold, met on the
 extracted cell, still stood in ``signoff/pending``, and its row was removed
-after the run. None of the failed rows carries out_of_reach, so none may
-stand at a release. The attempts recorded against each are listed in note
-13, note 15 and note 17 of the design notes. The pending keys that are not
-rows (regulated_gate_memory, relation_cold, crossing_misses and
-offset_margin) keep the cell from a release as well.
+after the run. The attempts recorded against each are listed in note 13,
+note 15 and note 17 of the design notes.
+
+No release run has been made on the shipped circuit. Its ``signoff run`` on
+the schematic ends in SIGNOFF OPEN, with 65 of 82 row items met and two of
+the four faults caught. The rows of the pending list, its keys that are not
+rows (relation, crossing_misses and offset_margin) and the si_core items
+that wait for a drawn core keep it from a release.

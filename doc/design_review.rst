@@ -451,6 +451,12 @@ fix is decided but the circuit does not carry it yet.
      - Pair drains held higher, 1.5/0.3 um input gate (design notes,
        note 26).
      - Gain rows at the crossings.
+   * - R43
+     - The datasheet described the first cut as the shipped cell.
+     - moderate
+     - Sections 1, 3 and 9 give the shipped circuit, and mark the first
+       cut's figures.
+     - No test, a document change.
 
 2. Checked and found sound
 ==========================

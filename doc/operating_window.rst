@@ -410,12 +410,13 @@ balance at a near-constant ratio of the widths.
 The run ``make relation-corners`` gives the line at each corner, and
 ``make plots`` draws them with the drift of slope and offset in
 ``relation.png``. The following table gives the lines on the schematic,
-and the PMOS width that balances the 0.15 um NMOS of the cell.
+and the PMOS width that balances the 0.15 um NMOS of the cell. A dash
+marks the corner whose search did not converge.
 
 =========  ======  ===========  =========  ================
 Corner     Slope   Offset       Residual   Wp at 0.15 um
 =========  ======  ===========  =========  ================
-tt         none, the search stopped between 1.1192 and 1.1193 um
+tt         -       -            -          -
 ss_cold    2.321   +0.071 um    0.044 um   0.416 um
 ff_hot     1.974   +0.099 um    0.045 um   0.378 um
 sf_cold    1.638   +0.144 um    0.090 um   0.402 um
