@@ -65,17 +65,18 @@ ff, -40 C, 1.32 V  +61 mV   +49 mV   +79 mV    0.014%       0.374 V      0.580 V
 
 At the five locked corners the switch, gm, input drop and booster rows are
 met. Four margins are short. J's stack has 32 mV at ss_cold, where the
-memory samples 30 uA at 0.754 V. The memory device runs 68 to 88 mV short
-of saturation while it samples 30 uA at the hot corners, because its
-cascode's booster holds the device's drain below the mirror input at
-5 uA (section 2.9), and the conductance reaches 0.071 to 0.092% there.
-At the two hot 1.08 V crossings the mirror input at 25 uA (0.75 and
-0.81 V) still leaves J's stack short of its two 50 mV margins, though the
-gain rows are met there (design notes, note 26). Every one of these rows
-stands in the pending list. The route study's figures for the same
-quantities, with ideal boosters and an ideal bootstrap, are given in SI
-Delay Cell Architecture, section 4.1, and the cell's gate levels lie
-within 30 mV of them.
+memory samples 30 uA at 0.754 V, and 49.5 mV at ff_hot, where the table
+rounds it to +50 mV, and J at the mirror has the same 49.5 mV at ff_hot.
+The memory device runs 68 to 88 mV short of saturation while it samples
+30 uA at the hot corners, because its cascode's booster holds the device's
+drain below the mirror input at 5 uA (section 2.9), and the conductance
+reaches 0.071 to 0.092% there. At the two hot 1.08 V crossings the mirror
+input at 25 uA (0.75 and 0.81 V) still leaves J's stack short of its two
+50 mV margins, though the gain rows are met there (design notes, note 26).
+Every one of these rows stands in the pending list. The route study's
+figures for the same quantities, with ideal boosters and an ideal
+bootstrap, are given in SI Delay Cell Architecture, section 4.1, and the
+cell's gate levels lie within 30 mV of them.
 
 2. Route for the memory
 =======================

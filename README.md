@@ -154,7 +154,7 @@ The datasheet, with the shipped circuit, the changes from the published
 0.25 um design and the first cut's rows at every corner, curves and model
 parameters, is `doc/datasheet.rst`. The voltage stack of each corner, the
 memory routes tried and their reviews, the switch map, the width relation
-over the corners and the offset split are in `doc/operating_window.rst`. The design
-review and the test or run that covers each finding are in
+over the corners and the offset split are in `doc/operating_window.rst`.
+The design review and the test or run that covers each finding are in
 `doc/design_review.rst`, and the design failures met and their fixes in
 `doc/design_notes.rst`.
